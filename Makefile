@@ -1,0 +1,35 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+SPEC := specs/cache_bank.yaml
+CELL := sa_cache_bank
+
+.PHONY: setup build cells signoff test png clean
+
+setup: $(VENV)/.installed
+
+# klayout runs the system python, so the kit's PCell library takes psutil from debian
+$(VENV)/.installed: pyproject.toml
+	/usr/bin/python3 -c "import psutil" 2>/dev/null || (apt-get update -qq && apt-get install -y -qq python3-psutil)
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install -q -e '.[test]'
+	touch $@
+
+build: setup
+	$(BIN)/lilcent build $(SPEC)
+
+cells: build
+	cp build/views/$(CELL).spice cells/$(CELL).spice
+
+signoff: build
+	signoff run signoff/$(CELL).toml
+
+test: build
+	$(BIN)/python -m pytest -q
+	signoff run signoff/$(CELL).toml
+
+png: build
+	klayout -zz -rd gds=build/gds/$(CELL).gds -rd out=doc/layout/$(CELL).png -r scripts/layout_png.py
+
+clean:
+	rm -rf build
