@@ -171,7 +171,7 @@ def place(circuit, devices_path, tech, output):
         return variants[name]
 
     # segment widths and x positions
-    gap = 1.0
+    gap = 0.5
     pair_x = {}
     band_segments = []
     for band in circuit.bands:
@@ -220,7 +220,12 @@ def place(circuit, devices_path, tech, output):
                 gx0, gy0, gx1, gy1 = shape.gate
                 gc = snap(x + (gx0 + gx1) / 2)
                 draws.append(("gate", x + gx0, x + gx1, gy1, contact_y, gc))
-                pins.append(Pin(finger.g, gc, snap(contact_y - rules.contact / 2 - rules.m1_end), "top"))
+                if finger.dummy:
+                    # a dummy's gate is tied over its own outer diffusion, which is on the rail already
+                    outer = x + (shape.columns[0] if finger.left == finger.g else shape.columns[1])
+                    draws.append(("tie", snap(outer), gc, shape.metal[1], contact_y))
+                else:
+                    pins.append(Pin(finger.g, gc, snap(contact_y - rules.contact / 2 - rules.m1_end), "top"))
             if segment.island:
                 last = max(f.position for f in segment.fingers)
                 ix = snap(origin + (last + 2) * shape.pitch + shape.columns[0])
@@ -239,15 +244,26 @@ def place(circuit, devices_path, tech, output):
     needs_column = sorted(net for net, where in channel_nets.items()
                           if len(where) > 1 or net in PORTS)
     slots = [snap(0.6 + k * rules.column_pitch) for k in range(int(core_width / rules.column_pitch) + 1)]
-    mean_x = {net: sum(p.x for pins in band_pins for p in pins if p.net == net) /
-              max(1, sum(1 for pins in band_pins for p in pins if p.net == net)) for net in needs_column}
+    spans = {}
+    for index, pins in enumerate(band_pins):
+        for pin in pins:
+            low, high = spans.get((pin.net, index, pin.channel), (pin.x, pin.x))
+            spans[(pin.net, index, pin.channel)] = (min(low, pin.x), max(high, pin.x))
+
+    def cost(net, slot):
+        extra = 0.0
+        for (name, _, _), (low, high) in spans.items():
+            if name == net:
+                extra += max(0.0, low - slot, slot - high)
+        return extra
+
     for net in sorted(needs_column, key=lambda n: (-len(channel_nets[n]), n)):
         free = [slot for slot in slots if slot not in placed.columns.values()]
         if not free:
             slot = snap(max(slots) + rules.column_pitch)
             slots.append(slot)
             free = [slot]
-        placed.columns[net] = min(free, key=lambda slot: (abs(slot - mean_x[net]), slot))
+        placed.columns[net] = min(free, key=lambda slot: (cost(net, slot), slot))
 
     # tracks in each channel
     band_tracks = []
@@ -271,7 +287,7 @@ def place(circuit, devices_path, tech, output):
         band_tracks.append(tracks)
 
     # vertical stack of bands
-    ring_margin, ring_width = 0.5, 0.36
+    ring_margin, ring_width = 0.35, 0.36
     rail_height = 0.8
     y = rail_height + 0.6
     band_y, channel_edges = [], []
@@ -281,12 +297,12 @@ def place(circuit, devices_path, tech, output):
         top_of_activ, contact_y = band_tops[index]
         if band.kind == "pmos" and nwell_start is None:
             nwell_start = y
-            y += 0.8 + ring_width + ring_margin
+            y += 0.6 + ring_width + ring_margin
         if band.ring:
             y += ring_width + ring_margin
-        bottom_depth = 0.55 + max(0, tracks["bottom"][2] - 1) * rules.track_pitch + rules.pad_y / 2
+        bottom_depth = 0.45 + max(0, tracks["bottom"][2] - 1) * rules.track_pitch + rules.pad_y / 2
         origin = snap(y + bottom_depth)
-        first_top = contact_y + 0.5
+        first_top = contact_y + 0.35
         top_height = first_top + max(0, tracks["top"][2] - 1) * rules.track_pitch + rules.pad_y / 2
         band_y.append(origin)
         channel_edges.append((snap(y), snap(origin + top_height)))
@@ -294,7 +310,7 @@ def place(circuit, devices_path, tech, output):
         if band.ring:
             y += ring_margin + ring_width
         for track in tracks["bottom"][0]:
-            track.y = snap(origin - 0.55 - tracks["bottom"][1][track.net] * rules.track_pitch)
+            track.y = snap(origin - 0.45 - tracks["bottom"][1][track.net] * rules.track_pitch)
         for track in tracks["top"][0]:
             track.y = snap(origin + first_top + tracks["top"][1][track.net] * rules.track_pitch)
     if nwell_start is not None:
@@ -317,6 +333,13 @@ def place(circuit, devices_path, tech, output):
                 draw.rect("GatPoly.drawing", gc - pad / 2, origin + contact_y - pad / 2,
                           gc + pad / 2, origin + contact_y + pad / 2)
                 draw.square("Cont.drawing", gc, origin + contact_y, rules.contact)
+            elif item[0] == "tie":
+                _, cx, gc, metal_top, contact_y = item
+                half = rules.contact / 2 + rules.m1_end
+                draw.rect("Metal1.drawing", cx - rules.m1_width / 2, origin + metal_top - 0.01,
+                          cx + rules.m1_width / 2, origin + contact_y + half)
+                draw.rect("Metal1.drawing", min(cx, gc) - rules.m1_width / 2, origin + contact_y - half,
+                          max(cx, gc) + rules.m1_width / 2, origin + contact_y + half)
             elif item[0] == "island":
                 _, ix, half, y0, y1 = item
                 draw.rect("Activ.drawing", ix - half, origin + y0, ix + half, origin + y1)
@@ -325,6 +348,19 @@ def place(circuit, devices_path, tech, output):
                 for k in range(count):
                     draw.square("Cont.drawing", ix, start + k * 0.34, rules.contact)
                 draw.rect("Metal1.drawing", ix - rules.m1_width / 2, origin + y0, ix + rules.m1_width / 2, origin + y1)
+
+    # one p+ implant over each pmos band, so the gaps between its segments hold no pSD notch
+    for index, band in enumerate(circuit.bands):
+        if band.kind != "pmos":
+            continue
+        origin = band_y[index]
+        cells = [(item[1], item[2]) for item in band_draw[index] if item[0] == "cell"]
+        shapes = [read_variant(cell, tech) for cell, _ in cells]
+        x0 = min(x + shape.activ[0] for (_, x), shape in zip(cells, shapes)) - 0.18
+        x1 = max(x + shape.activ[2] for (_, x), shape in zip(cells, shapes)) + 0.18
+        y0 = min(shape.activ[1] for shape in shapes) - 0.3
+        y1 = max(shape.activ[3] for shape in shapes) + 0.3
+        draw.rect("pSD.drawing", x0, origin + y0, x1, origin + y1)
 
     # risers, vias and tracks
     via_points = {}
@@ -413,9 +449,9 @@ def place(circuit, devices_path, tech, output):
     # nwell with an n+ ring, closed by the VDD rail
     if nwell_start is not None:
         first = next(i for i, band in enumerate(circuit.bands) if band.kind == "pmos")
-        outer = (left + 0.4, snap(nwell_start + 0.8), right - 0.4, top_rail + 0.55)
+        outer = (left + 0.4, snap(nwell_start + 0.6), right - 0.4, top_rail + 0.55)
         _ring(draw, rules, outer, ring_width, None, rail="top", rail_edge=top_rail)
-        draw.rect("NWell.drawing", left, nwell_start + 0.4, right, height)
+        draw.rect("NWell.drawing", left, nwell_start + 0.3, right, height)
         placed.well = outer
 
     draw.rect("prBoundary.drawing", left, 0, right, height)

@@ -1,0 +1,35 @@
+import os
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from lilcent import devices
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def variant(w, l=0.13):
+    return {"name": devices.variant_name("nmos", w, l), "kind": "nmos", "w": w, "l": l}
+
+
+def test_missing_pcell_library_fails(tmp_path):
+    kit = tmp_path / "kit"
+    (kit / "libs.tech" / "klayout").mkdir(parents=True)
+    output = tmp_path / "devices.gds"
+    with pytest.raises(devices.DevicesError, match="SG13_dev"):
+        devices.generate([variant(0.25)], output, kit)
+    assert not output.exists()
+
+
+def test_finger_has_contacts(tmp_path):
+    output = devices.generate([variant(0.25)], tmp_path / "devices.gds", KIT)
+    cell = {cell.name: cell for cell in gdstk.read_gds(output).cells}["nmos_w0p25_l0p13"]
+    assert cell.get_polygons(layer=6, datatype=0)
+
+
+def test_finger_without_contacts_fails(tmp_path):
+    output = tmp_path / "devices.gds"
+    with pytest.raises(devices.DevicesError, match="no Cont shapes"):
+        devices.generate([variant(0.255)], output, KIT)
+    assert not output.exists()
