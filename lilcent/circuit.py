@@ -220,8 +220,8 @@ def build(spec):
         Band("input", "nmos", rows["input"], ring=True),
         Band("n1", "nmos", [s for s in first_row if s] + [single("tail"), single("tail_drive_n"), single("switch_drive_n")]),
         Band("n2", "nmos", [s for s in second_row if s] + [single("delay_n"), single("nand_n"), single("nor_n")]),
-        Band("p1", "pmos", [s for s in p_first if s] + [single("tail_drive_p"), single("switch_drive_p")]),
-        Band("p2", "pmos", [s for s in p_second if s] + [single("delay_p"), single("nand_p"), single("nor_p")]),
+        Band("p1", "pmos", [s for s in p_first if s] + [single("tail_drive_p"), single("switch_drive_p"), single("nor_p")]),
+        Band("p2", "pmos", [s for s in p_second if s] + [single("delay_p"), single("nand_p")]),
     ]
     if len(rows["input"]) != 1:
         raise SpecError(f"{spec.path}: the input pair is placed on one strip; use a one-row pattern")
