@@ -55,7 +55,6 @@ class Segment:
     name: str
     fingers: list
     pair: str = ""
-    island: str = ""
 
 
 @dataclass
@@ -212,10 +211,10 @@ def build(spec):
     def quad(name, row):
         return rows[name][row] if len(rows[name]) > row else None
 
-    first_row = [quad(name, 0) for name in ("latch_n", "hold", "inverter_n") if name in rows]
-    second_row = [quad(name, 1) for name in ("latch_n", "hold", "inverter_n") if name in rows]
-    p_first = [quad(name, 0) for name in ("latch_p", "precharge_out", "precharge_xy", "switch", "inverter_p") if name in rows]
-    p_second = [quad(name, 1) for name in ("latch_p", "precharge_out", "precharge_xy", "switch", "inverter_p") if name in rows]
+    first_row = [quad(name, 0) for name in ("inverter_n", "latch_n", "hold") if name in rows]
+    second_row = [quad(name, 1) for name in ("inverter_n", "latch_n", "hold") if name in rows]
+    p_first = [quad(name, 0) for name in ("inverter_p", "latch_p", "precharge_out", "precharge_xy", "switch") if name in rows]
+    p_second = [quad(name, 1) for name in ("inverter_p", "latch_p", "precharge_out", "precharge_xy", "switch") if name in rows]
     bands = [
         Band("input", "nmos", rows["input"], ring=True),
         Band("n1", "nmos", [s for s in first_row if s] + [single("tail"), single("tail_drive_n"), single("switch_drive_n")]),
@@ -225,18 +224,22 @@ def build(spec):
     ]
     if len(rows["input"]) != 1:
         raise SpecError(f"{spec.path}: the input pair is placed on one strip; use a one-row pattern")
-    # the input strip's drains alternate, so x has one diffusion more than y; an island on y evens them
+    # both ends of an ABBAABBA strip are x, so its dummies load x alone; a strip of two dummies
+    # sharing one y diffusion carries the same junction and overlap on y
     strip_row = rows["input"][0]
-    counts = {}
-    for finger in strip_row.fingers:
-        for net in (finger.left, finger.right):
-            counts[net] = counts.get(net, 0) + 1
     a, b = pairs["input"]
-    extra = (counts.get(a.d, 0) - counts.get(b.d, 0)) // 2
-    if extra > 0:
-        strip_row.island = b.d
-    elif extra < 0:
-        strip_row.island = a.d
+    active = [finger for finger in strip_row.fingers if not finger.dummy]
+    ends = {active[0].left, active[-1].right}
+    if ends == {a.d} or ends == {b.d}:
+        other = b.d if ends == {a.d} else a.d
+        size = sizes["input"]
+        rail = active[0].body
+        balance = [Finger("", "", size.type, size.w, size.l, rail, rail, other, 0, True),
+                   Finger("", "", size.type, size.w, size.l, rail, other, rail, 1, True)]
+        bands[0].segments.append(Segment("input_balance", balance))
+    elif len(ends) != 2 and strip_row.fingers[0].dummy:
+        raise SpecError(f"{spec.path}: the input pattern {patterns['input'].text} ends on the common net; "
+                        "its drains are left unbalanced")
 
     counts = {}
     for band in bands:

@@ -136,19 +136,40 @@ class Rules:
         self.pad_y = snap(self.via + 2 * self.via_m1_end)
 
 
-def _left_edge(intervals, separation):
-    """Pack (x0, x1, key) intervals into the fewest rows; returns key -> row index."""
-    rows, result = [], {}
+def _left_edge(intervals, separation, groups=()):
+    """Pack (x0, x1, key) intervals into the fewest rows; keys grouped together take adjacent rows."""
+    group_of = {key: group for group in groups for key in group}
+    items, seen = [], set()
     for x0, x1, key in sorted(intervals):
-        for index, end in enumerate(rows):
-            if x0 >= end + separation:
-                rows[index] = x1
-                result[key] = index
-                break
-        else:
-            rows.append(x1)
-            result[key] = len(rows) - 1
+        group = group_of.get(key)
+        if group is None:
+            items.append((x0, x1, (key,)))
+        elif group not in seen:
+            seen.add(group)
+            members = [i for i in intervals if i[2] in group]
+            items.append((min(i[0] for i in members), max(i[1] for i in members), tuple(group)))
+    rows, result = [], {}
+    for x0, x1, keys in sorted(items):
+        row = 0
+        while any(row + k < len(rows) and x0 < rows[row + k] + separation for k in range(len(keys))):
+            row += 1
+        for k, key in enumerate(keys):
+            while len(rows) <= row + k:
+                rows.append(-math.inf)
+            rows[row + k] = x1
+            result[key] = row + k
     return result, len(rows)
+
+
+def matched_nets(circuit):
+    """Net pairs that a matched pair's two devices see at the same terminal, A side first."""
+    found = []
+    for pair in circuit.pairs:
+        for terminal in ("d", "g", "s"):
+            a, b = getattr(pair.a, terminal), getattr(pair.b, terminal)
+            if a != b and {a, b} not in [set(f) for f in found]:
+                found.append((a, b))
+    return found
 
 
 def place(circuit, devices_path, tech, output):
@@ -184,8 +205,6 @@ def place(circuit, devices_path, tech, output):
             low = min(f.position for f in segment.fingers)
             high = max(f.position for f in segment.fingers)
             width = (high - low) * shape.pitch + shape.width
-            if segment.island:
-                width += 2 * shape.pitch
             if segment.pair and segment.pair in pair_x:
                 x = pair_x[segment.pair]
             else:
@@ -226,12 +245,6 @@ def place(circuit, devices_path, tech, output):
                     draws.append(("tie", snap(outer), gc, shape.metal[1], contact_y))
                 else:
                     pins.append(Pin(finger.g, gc, snap(contact_y - rules.contact / 2 - rules.m1_end), "top"))
-            if segment.island:
-                last = max(f.position for f in segment.fingers)
-                ix = snap(origin + (last + 2) * shape.pitch + shape.columns[0])
-                half = snap((shape.pitch - (shape.gate[2] - shape.gate[0])) / 2)
-                draws.append(("island", ix, half, shape.activ[1], shape.activ[3]))
-                pins.append(Pin(segment.island, ix, shape.activ[1], "bottom"))
         band_pins.append(pins)
         band_tops.append((top_of_activ, contact_y))
         band_draw.append(draws)
@@ -257,8 +270,23 @@ def place(circuit, devices_path, tech, output):
                 extra += max(0.0, low - slot, slot - high)
         return extra
 
+    matched = [(a, b) for a, b in matched_nets(circuit) if a in needs_column and b in needs_column]
+    # a matched pair takes two adjacent slots and keeps the slots beside them empty
+    reserved = set()
+    for a, b in matched:
+        step = rules.column_pitch
+        free = [slot for slot in slots
+                if all(snap(slot + k * step) in slots and snap(slot + k * step) not in placed.columns.values()
+                       for k in (0, 1)) and not {slot, snap(slot + step)} & reserved]
+        if not free:
+            raise LayoutError(f"no two adjacent column slots left for {a} and {b}")
+        slot = min(free, key=lambda slot: (cost(a, slot) + cost(b, snap(slot + rules.column_pitch)), slot))
+        placed.columns[a], placed.columns[b] = slot, snap(slot + step)
+        reserved |= {snap(slot - step), snap(slot + 2 * step)}
     for net in sorted(needs_column, key=lambda n: (-len(channel_nets[n]), n)):
-        free = [slot for slot in slots if slot not in placed.columns.values()]
+        if net in placed.columns:
+            continue
+        free = [slot for slot in slots if slot not in placed.columns.values() and slot not in reserved]
         if not free:
             slot = snap(max(slots) + rules.column_pitch)
             slots.append(slot)
@@ -266,6 +294,7 @@ def place(circuit, devices_path, tech, output):
         placed.columns[net] = min(free, key=lambda slot: (cost(net, slot), slot))
 
     # tracks in each channel
+    matched_pairs = matched_nets(circuit)
     band_tracks = []
     for index, pins in enumerate(band_pins):
         tracks = {}
@@ -274,15 +303,24 @@ def place(circuit, devices_path, tech, output):
             for pin in pins:
                 if pin.channel == channel:
                     spans.setdefault(pin.net, []).append(pin.x)
-            intervals = []
+            extent = {}
             for net, xs in spans.items():
                 if net in placed.columns:
                     xs = xs + [placed.columns[net]]
-                x0, x1 = min(xs) - rules.half_track, max(xs) + rules.half_track
-                if x1 - x0 < 0.8:
-                    x1 = x0 + 0.8
+                extent[net] = (min(xs), max(xs))
+            # both nets of a matched pair get the same span, on adjacent tracks
+            groups = []
+            for a, b in matched_pairs:
+                if a in extent and b in extent:
+                    low = min(extent[a][0], extent[b][0])
+                    high = max(extent[a][1], extent[b][1])
+                    extent[a] = extent[b] = (low, high)
+                    groups.append((a, b))
+            intervals = []
+            for net, (low, high) in extent.items():
+                x0, x1 = low - rules.half_track, max(high + rules.half_track, low - rules.half_track + 0.8)
                 intervals.append((snap(x0), snap(x1), net))
-            rows, count = _left_edge(intervals, rules.metal_space + 0.05)
+            rows, count = _left_edge(intervals, rules.metal_space + 0.05, groups)
             tracks[channel] = ([Track(net, channel, x0, x1) for x0, x1, net in intervals], rows, count)
         band_tracks.append(tracks)
 
@@ -340,14 +378,6 @@ def place(circuit, devices_path, tech, output):
                           cx + rules.m1_width / 2, origin + contact_y + half)
                 draw.rect("Metal1.drawing", min(cx, gc) - rules.m1_width / 2, origin + contact_y - half,
                           max(cx, gc) + rules.m1_width / 2, origin + contact_y + half)
-            elif item[0] == "island":
-                _, ix, half, y0, y1 = item
-                draw.rect("Activ.drawing", ix - half, origin + y0, ix + half, origin + y1)
-                count = max(1, int((y1 - y0 - 2 * 0.07 + 0.18) // 0.34))
-                start = origin + (y0 + y1) / 2 - (count - 1) * 0.34 / 2
-                for k in range(count):
-                    draw.square("Cont.drawing", ix, start + k * 0.34, rules.contact)
-                draw.rect("Metal1.drawing", ix - rules.m1_width / 2, origin + y0, ix + rules.m1_width / 2, origin + y1)
 
     # one p+ implant over each pmos band, so the gaps between its segments hold no pSD notch
     for index, band in enumerate(circuit.bands):
@@ -415,12 +445,16 @@ def place(circuit, devices_path, tech, output):
         via_points.setdefault(net, []).append(py)
 
     # metal3 columns
+    partner = {}
+    for a, b in matched_pairs:
+        partner[a], partner[b] = b, a
     for net, cx in placed.columns.items():
         points = via_points.get(net, [])
         if len(points) < 2:
             raise LayoutError(f"net {net} has a column but reaches it {len(points)} times")
-        y0 = min(points) - rules.half_track
-        y1 = max(max(points) + rules.half_track, y0 + 0.8)
+        reach = points + (via_points.get(partner[net], []) if partner.get(net) in placed.columns else [])
+        y0 = min(reach) - rules.half_track
+        y1 = max(max(reach) + rules.half_track, y0 + 0.8)
         draw.rect("Metal3.drawing", cx - rules.metal_width / 2, y0, cx + rules.metal_width / 2, y1)
 
     # internal net labels on their tracks

@@ -1,6 +1,27 @@
 from .circuit import PORTS
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+END_UM = 0.34
+SHARED_UM = 0.38
+MIN_WIDTH_UM = 0.15
+
+
+def diffusions(segment):
+    """Drain and source junctions of each finger as drawn, in the kit's z1 and z2 terms; a shared diffusion is split."""
+    taken = {finger.position for finger in segment.fingers}
+    result = {}
+    for finger in segment.fingers:
+        width = max(finger.w, MIN_WIDTH_UM)
+        sides = []
+        for neighbour in (finger.position - 1, finger.position + 1):
+            if neighbour in taken:
+                sides.append((width * SHARED_UM / 2, width + SHARED_UM))
+            else:
+                sides.append((width * END_UM, 2 * (width + END_UM)))
+        left, right = sides
+        drain, source = (left, right) if finger.left == finger.d else (right, left)
+        result[finger.name] = [drain[0], source[0], drain[1], source[1]]
+    return result
 
 
 def _um(value):
@@ -15,8 +36,11 @@ def text(circuit, sources):
     for band in circuit.bands:
         lines.append(f"* {band.name}")
         for segment in band.segments:
+            junctions = diffusions(segment)
             for finger in segment.fingers:
+                ad, as_, pd, ps = junctions[finger.name]
                 lines.append(f"X{finger.name} {finger.d} {finger.g} {finger.s} {finger.body} {MODELS[finger.kind]} "
-                             f"w={_um(finger.w)} l={_um(finger.l)} ng=1")
+                             f"w={_um(finger.w)} l={_um(finger.l)} ng=1 "
+                             f"ad={ad:.4g}p as={as_:.4g}p pd={_um(round(pd, 4))} ps={_um(round(ps, 4))}")
     lines.append(f".ends {circuit.cell}")
     return "\n".join(lines) + "\n"

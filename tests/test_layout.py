@@ -50,9 +50,12 @@ def test_input_fingers_on_whole_pitches(placed):
 
 def test_input_drains_balanced(placed):
     built, _, _ = placed
-    segment = built.bands[0].segments[0]
-    columns = [segment.fingers[0].left] + [finger.right for finger in segment.fingers] + [segment.island]
+    columns, overlaps = [], []
+    for segment in built.bands[0].segments:
+        columns += [segment.fingers[0].left] + [finger.right for finger in segment.fingers]
+        overlaps += [finger.d for finger in segment.fingers if finger.dummy]
     assert columns.count("x") == columns.count("y")
+    assert overlaps.count("x") == overlaps.count("y")
 
 
 def test_ports_and_inner_nets_labelled(placed):
