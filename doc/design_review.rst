@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by three readers who looked for faults in ordinary operation, at limits and mode changes, and against the budgets. A second review of the plan added four cases (R1 to R4), which were then run on the first schematic. Each row names the test or run that covers the finding. Where that test belongs to a later step, the row says so, and the item stands on signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - O1
+     - Sizing by Pelgrom's rule on the input pair alone misses the latch: a 5 mV step on a latch NMOS gate moved the offset 10.2 mV, twice an input device's, and the smallest input pair gave 13.7 mV over 40 samples.
+     - high
+     - Sigma from simulated sensitivities of every matched pair, latch and precharge lengths in the search, a 40-sample Monte Carlo on the final candidates, estimate and Monte Carlo within 20 %.
+     - Later step: the sizing study's comparison of estimate and Monte Carlo, and the sigma row in signoff. Both stand on signoff/pending (lilcent:sizing, sa_cache_bank:spec:offset_sigma).
+   * - O2
+     - A gradient check on the input fingers alone misses a latch NMOS pair placed k pitches apart, which moves the offset about 2k mV at 1 mV per pitch.
+     - high
+     - Every matched pair placed with coinciding centroids in x and y; one gate source per finger of every matched device; gradients along x and y.
+     - tests/test_layout.py::test_pairs_share_centroids checks the drawn centroids of every pair now. The gradient bench and the planted latch fault are a later step (sa_cache_bank:spec:gradient_shift, lilcent:faults:latch_pitch).
+   * - O3
+     - The Verilog model needed the signed-off delay before sign-off, and a netlist step that wrote into cells/ let the rebuilt check compare a file with itself.
+     - high
+     - Views are built under build/views/ and compared with the committed copies; the model uses the specification's 250 ps.
+     - Signoff's rebuilt check compares cells/sa_cache_bank.spice with build/views/ in every CI run. The Verilog model is a later step (lilcent:views).
+   * - O4
+     - A dummy with its gate on VSS and a drain on x is not dropped by LVS, so a schematic without dummies fails LVS.
+     - medium
+     - Dummies are devices in the schematic; the netlist step takes the patterns and dummy counts; the drains of the input strip are balanced.
+     - tests/test_netlist.py::test_one_instance_per_dummy, LVS in every signoff run, and tests/test_layout.py::test_input_drains_balanced.
+   * - O5
+     - The finger map could not be matched to signoff's netlist, because internal nets were unlabelled and were given generated names.
+     - medium
+     - hbl, hblb, x, y, tail, ox and oy are labelled on metal with their schematic names; devices are matched on nets and finger count.
+     - tests/test_layout.py::test_ports_and_inner_nets_labelled. The facts step and the renamed-net test are a later step (lilcent:invariants).
+   * - L1
+     - An offset search that decides by a threshold crossing errs on a balanced design (both outputs at 0.65 V 980 ps after EN) and clamps silently beyond its window.
+     - high
+     - Each probe decided by the sign of Q − QB at least 1 ns after EN; the grid shifted by half a step; an error when both ends agree or the search ends at an end.
+     - Later step: the offset bench and its tests at vid = 0 and with a planted 120 mV offset (sa_cache_bank:spec:offset_sigma).
+   * - L2
+     - With one EN edge on tail and switches, the switches reclosed while the channel was formed; kickback at ff_hot read 22.8 to 26.5 mV, and the reference instant was ambiguous.
+     - high
+     - Local non-overlapping phases, the kickback reference just before EN reaches 10 %, a fixed EN driver in the bench.
+     - The phases are in the circuit (pt and ps, doc/amplifier.md); doc/review/case0_sanity.sp measured 94 ps and 72 ps of non-overlap at tt. The kickback row at every corner is a later step (sa_cache_bank:spec:kickback).
+   * - L3
+     - Planted faults might pass: a pattern check that refuses AAAABBBB crashes instead of catching, a centroid flag in the spec can be switched off, and a stale finger map survives in the fault copy.
+     - high
+     - Faults planted in the placement code after the pattern check; the centroid rule in the signoff configuration; facts.json with the GDS digest; each fault build reruns devices, place and facts.
+     - Later step: signoff's faults check with every entry (lilcent:faults:* rows).
+   * - L4
+     - The offset model's origin and sign were open, so AAAABBBB with a dummy gave 36c instead of 28c and a mirrored strip gave −4 pitches.
+     - medium
+     - Positions counted from the first active finger in pattern order, integral; offsets B − A; the vertex stated.
+     - The first active finger is position 0 and dummies take negative positions (tests/test_netlist.py::test_input_strip_has_end_dummies, tests/test_layout.py::test_input_fingers_on_whole_pitches). The exact pattern mathematics is a later step (lilcent:invariants).
+   * - L5
+     - KLayout runs the system Python, so a psutil in the project's environment is not seen, and KLayout goes on when a PCell draws a broken finger.
+     - medium
+     - .ci/run installs python3-psutil with apt-get; the devices step fails unless the library registered and every variant holds Cont and GatPoly; finger widths in 10 nm steps.
+     - tests/test_devices.py (missing library, a 0.25 um finger with contacts, a 0.255 um finger refused) and tests/test_sizes.py.
+   * - B1
+     - Sigma was budgeted from the input pair alone; with every device's mismatch the planning schematic gave 24.5 mV over 40 samples, 7 of them at the ±40 mV window edge.
+     - high
+     - A per-group budget from sensitivities, a 6.7 mV target (4.2 mV for the stretch row), a ±100 mV window whose edge is an error.
+     - Later step: the sizing study's table and the sigma row (lilcent:sizing, sa_cache_bank:spec:offset_sigma).
+   * - B2
+     - The energy budget undercounted every branch: 64.5 fJ at tt and 71.1 fJ at ff_hot on the hand sizing.
+     - high
+     - The budget rebuilt from measured branches at ff_hot; the study finds the cuts or records the row as out of reach.
+     - Later step: the energy row at every corner and one hand calculation against the bench (sa_cache_bank:spec:energy).
+   * - B3
+     - No point of 113 sizings met 250 ps at ss_cold.
+     - high
+     - The study maps the trade-off and records three attempts for a row it cannot close.
+     - Later step: the sizing study and the resolution row (sa_cache_bank:spec:resolution_time). The first sizing takes 441 ps at tt on the schematic (doc/review/case0_sanity.sp).
+   * - B4
+     - The kickback basis was taken from the precharge level, while the bench measured from the EN edge, after 3.8 mV of switch feedthrough.
+     - medium
+     - The reference defined on the bench's EN edge; injection and reset charge budgeted apart; switch and hold capacitor in the search.
+     - Later step: the kickback row and a hand calculation of the reset charge sharing (sa_cache_bank:spec:kickback).
+   * - B5
+     - One schematic offset search took 8.8 s, a 40-sample Monte Carlo is 640 transients, and the CI budget left out sizing, gradient and fault runs.
+     - medium
+     - Sizing outside CI with a committed result; searches of 3 s or less; a CI budget on 2 cores that counts every run.
+     - .ci/run prints the time of the whole run (30 s on the first layout, with no bench). The per-bench times are a later step.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 23 30
+
+   * - Id
+     - Case
+     - Status
+     - Rule
+     - Run
+   * - R1
+     - A bitline still falling when EN rises reaches the latch only through the switch, so the hold nodes differ by less than the bitlines, and every bench with settled inputs hides it.
+     - not built yet
+     - The decide bench adds a falling bitline driven by a stated cell current that reaches 50 mV as EN crosses VDD/2, at every corner.
+     - doc/review/case1_ramp.sp at tt: 50.6 mV on the bitlines gave 32.2 mV on the hold nodes when the switches opened, and the decision was correct in 461 ps. Pending as lilcent:review:bitline_ramp.
+   * - R2
+     - The kickback window closes 200 ps after EN falls, but the switches close later by a delay that nothing limits, so charge shared back after the window is never counted.
+     - not built yet
+     - Kickback is measured until just before the next EN rise with the bitlines floating; the switches close only after X and Y have recharged.
+     - doc/review/case2_kickback.sp: 6.4 mV at tt and 6.7 mV at ff_hot in both windows; the switches close 161 ps after EN falls at tt, with X and Y at 0.57 to 0.60 V. Pending as lilcent:review:kickback_window.
+   * - R3
+     - Nothing checks that the losing output stays low; a high inverter threshold can pulse the loser before the latch restores it.
+     - not built yet
+     - The decide bench records the losing output's peak over the whole evaluation and fails above 10 % of VDD, with one input just beyond the offset limit.
+     - doc/review/case3_loser.sp at tt: 12 mV at a 50 mV input and 47 mV at 10 mV. Pending as lilcent:review:loser_peak.
+   * - R4
+     - A tail that stops after the decision leaves the latch held by charge, which leakage can upset while EN stays high.
+     - already handled
+     - The tail runs while EN is high; a stopped tail is allowed only with a static pull-down of the low latch node.
+     - doc/review/case4_stopped_tail.sp at ff_hot with EN high for 10 us: the decision held (Q at 1.19999 V, QB at 52 uV).

@@ -26,4 +26,4 @@ The flow needs these on PATH: `klayout` (with the kit's SG13_dev PCell library u
 | cells/ | committed netlists, each naming its generator on its first line |
 | signoff/ | the sign-off configuration, the locked limits copy and the list of open items |
 | tests/ | pytest tests, with inputs in tests/cases |
-| doc/ | the layout note, the design review table |
+| doc/ | the amplifier's description and review runs (doc/amplifier.md, doc/review), the layout note (doc/layout), the design review table |

@@ -1,0 +1,69 @@
+# sa_cache_bank
+
+sa_cache_bank is a StrongARM sense amplifier for a cache bank with a 64 fF bitline pair, a 1.2 V supply and 10 fF on each output. The inputs are isolated: a PMOS switch connects each bitline to a hold node during reset, and a MOS gate capacitor holds the sample while the latch evaluates. A local generator derives two non-overlapping phases from EN. The netlist is written by `lilcent build` to build/views/sa_cache_bank.spice, and cells/sa_cache_bank.spice is the committed copy.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.2 V |
+| VSS | supply | ground, the only substrate tie |
+| EN | input | sense enable, active high |
+| BL, BLB | input | bitline pair, precharged to VDD by the array |
+| Q, QB | output | decision, low during reset |
+
+While EN is low, the switches are closed, the hold nodes follow the bitlines, and the latch nodes, X and Y are precharged to VDD, so Q and QB are low. When EN rises, the switches open first and the tail turns on after them. Q goes high if BL was above BLB when the switches opened, and QB goes high otherwise. The decision is held for as long as EN stays high, because the tail stays on.
+
+## Devices
+
+Every device is an sg13_lv_nmos or sg13_lv_pmos. Widths are per finger, as in specs/cache_bank.sizes.yaml, which holds a first sizing taken from the planning's hand sizing.
+
+| Devices | Function | Gate | Drain, source | Finger W/L (um) | Fingers each |
+|---|---|---|---|---|---|
+| M1, M2 | input pair | hbl, hblb | x, y; tail | 0.5/0.25 | 4 |
+| M7 | tail | pt | tail; VSS | 1.0/0.13 | 2 |
+| M3, M4 | latch NMOS | oy, ox | ox, oy; x, y | 0.5/0.13 | 2 |
+| M5, M6 | latch PMOS | oy, ox | ox, oy; VDD | 0.5/0.13 | 2 |
+| M8, M9 | latch precharge | pt | ox, oy; VDD | 0.25/0.13 | 2 |
+| M10, M11 | X and Y precharge | pt | x, y; VDD | 0.25/0.13 | 2 |
+| M12, M13 | input switches | ps | BL, BLB; hbl, hblb | 0.25/0.13 | 2 |
+| M14, M15 | hold capacitors | hbl, hblb | VSS | 1.0/1.0 | 2 |
+| M16 to M19 | output inverters (Q = not ox, QB = not oy) | ox, oy | Q, QB | 0.25/0.13 NMOS, 0.5/0.13 PMOS | 2 |
+| M20 to M23 | two delay inverters, EN to ed | EN, enb | enb, ed | 0.3 NMOS, 0.6 PMOS | 1 |
+| M24 to M27 | NAND of EN and ed | EN, ed | nt | 0.6 | 1 |
+| M28, M29 | tail phase driver, pt = not nt | nt | pt | 1.0 NMOS, 1.0 PMOS | 1, 2 |
+| M30 to M33 | NOR of EN and ed | EN, ed | ns | 0.3 NMOS, 0.6 PMOS | 1 |
+| M34, M35 | switch phase driver, ps = not ns | ns | ps | 0.5 NMOS, 1.0 PMOS | 1 |
+
+The tail phase pt is EN and ed, and the switch phase ps is EN or ed. The switches (PMOS, gate ps) therefore open two gate delays before the tail turns on, and close two gate delays after it turns off. The dummies of each matched pair are listed in the netlist as devices with their gate and outer diffusion on the rail. Each finger carries the junction areas of its drawn diffusions, in the kit's terms (an end diffusion 0.34 um long, a shared one 0.38 um long and split between its two fingers).
+
+Both ends of the ABBAABBA input strip are drains of M1, so its two dummies load x alone. Two more dummies, which share one diffusion on y, load y in the same way (Dinput_balance_1 and Dinput_balance_2). Moving one end dummy's load to y in a copy of the netlist took the schematic's systematic offset from 46.5 mV to 0 mV, and the balance strip gives −0.001 mV (`ngspice -b offset_tt.sp` in doc/review, 2026-12-25).
+
+## Rules that the benches must keep
+
+The benches are not written yet. The following rules come from the second review of the plan, and each bench must follow them when it is written.
+
+- The decide bench measures resolution with a settled input and also with a falling bitline. The falling bitline is discharged by a cell current chosen so that it is 50 mV below the other bitline when EN crosses VDD/2, and the current keeps flowing afterwards. Because the hold nodes lag the bitlines through the switches, the amplifier sees less than 50 mV.
+- Kickback is measured from just before EN reaches 10 % of VDD until just before the next EN rise, with the bitlines floating, and not only until 200 ps after EN falls. The switches must close only after X and Y have recharged far enough to remove the input channels.
+- The decide bench records the peak of the losing output over the whole evaluation, and the run fails when it exceeds 10 % of VDD. One case uses an input just beyond the offset limit.
+- A tail that stops after the decision is allowed only with a static pull-down that holds the low latch node until EN falls. The decision is checked at ff_hot with EN held high for at least 10 us.
+
+## Review runs on the schematic
+
+The runs below were made on cells/sa_cache_bank.spice with the decks in doc/review (`cd doc/review && ngspice -b DECK`, ngspice 45, 2026-12-25), with EN driven by an inverter of kit devices from a 30 ps edge, 64 fF on each bitline and 10 fF on each output. They are schematic runs, so they carry no wiring capacitance, and they are not sign-off figures.
+
+| Run | Deck | Result |
+|---|---|---|
+| Resolution at tt, 50 mV settled, both polarities | case0_sanity.sp | 441 ps from EN to 90 % of the winning output; pt rises 159 ps after EN, ps 65 ps after EN |
+| Phase non-overlap at tt | case0_sanity.sp | 94 ps on the rising edge, 72 ps on the falling edge |
+| Bitline discharged by 16 uA (0.19 mV/ps with the switch load) and by 20.6 uA | case1_ramp.sp | hold-node difference when the switches open: 32.2 mV and 41.3 mV; both decide correctly, in 461 ps and 449 ps |
+| Kickback at tt and ff_hot, two cycles of opposite inputs, bitlines floating | case2_kickback.sp, case2_kickback_ffhot.sp | largest excursion 6.4 mV (tt) and 6.7 mV (ff_hot), the same in the window that ends 200 ps after EN falls and in the one that ends at the next cycle; the switches close 161 ps (tt) and 133 ps (ff_hot) after EN falls, when X and Y are still at 0.57 to 0.60 V |
+| Losing output peak at tt | case3_loser.sp | 12 mV at a 50 mV input, 47 mV at 10 mV |
+| EN held high for 10 us at ff_hot | case4_stopped_tail.sp | the decision holds: Q at 1.19999 V and QB at 52 uV at the end; resolution 372 ps |
+| Systematic offset at tt and ff_hot | offset_tt.sp, offset_ffhot.sp | −0.001 mV at both |
+
+The resolution row (250 ps) is missed at tt by the first sizing, and 159 ps of the delay is spent before the tail turns on. That is a matter for the sizing study and for the phase generator.
+
+## Review runs on the extracted netlist
+
+The same offset search on the netlist that `signoff run signoff/sa_cache_bank.toml` extracted from the first layout (offset_extracted.sp) ran to the +100 mV end of its window, so the systematic offset after extraction is beyond 100 mV. With every wiring capacitor of x, y, ox, oy, hbl, hblb, BL, BLB, Q and QB replaced by the mean of itself and its mirror image (symmetrize.py, then offset_mirrored.sp), the offset is −0.013 mV. The offset therefore comes from the unequal wiring capacitance of the two sides and not from the devices. In that extraction x carries 15.7 fF of wiring and y 14.0 fF, and x couples 2.6 fF to oy where y couples 0.6 fF to ox. The layout needs a floorplan that is mirror symmetric about its vertical axis, and the systematic-offset row stays on signoff/pending until it has one.
