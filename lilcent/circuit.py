@@ -55,14 +55,23 @@ class Segment:
     name: str
     fingers: list
     pair: str = ""
+    side: str = "left"
 
 
 @dataclass
 class Band:
+    """A row of segments.
+
+    A mirror band is mirror symmetric about the block's axis with the two sides of every
+    matched pair exchanged, and is routed as its left half and that half's mirror image.
+    A symmetric band is placed the same way with the nets kept, and is routed whole; a
+    packed band is placed from the left.
+    """
     name: str
     kind: str
     segments: list = field(default_factory=list)
     ring: bool = False
+    layout: str = "packed"
 
 
 @dataclass
@@ -72,6 +81,7 @@ class Circuit:
     pairs: list
     bands: list
     sizes: dict
+    swap: dict = field(default_factory=dict)
 
     def fingers(self):
         for band in self.bands:
@@ -176,6 +186,8 @@ def _pair_rows(name, a, b, pattern, sizes):
 
 
 def build(spec):
+    if spec.inputs != "isolated":
+        raise SpecError(f"{spec.path}: only isolated inputs are laid out so far")
     sizes = spec.sizes
     pairs, singles = _core(spec.inputs)
     needed = set(pairs) | set(singles)
@@ -208,38 +220,109 @@ def build(spec):
         fingers = [device for device in members for _ in range(sizes[name].fingers)]
         return strip(name, fingers, sizes)
 
-    def quad(name, row):
-        return rows[name][row] if len(rows[name]) > row else None
+    swap_devices, swap_nets = {}, {}
+    for pair in pair_list:
+        swap_devices[pair.a.name], swap_devices[pair.b.name] = pair.b.name, pair.a.name
+        for terminal in ("d", "g", "s"):
+            a, b = getattr(pair.a, terminal), getattr(pair.b, terminal)
+            if a != b:
+                swap_nets[a], swap_nets[b] = b, a
 
-    first_row = [quad(name, 0) for name in ("inverter_n", "latch_n", "hold") if name in rows]
-    second_row = [quad(name, 1) for name in ("inverter_n", "latch_n", "hold") if name in rows]
-    p_first = [quad(name, 0) for name in ("inverter_p", "latch_p", "precharge_out", "precharge_xy", "switch") if name in rows]
-    p_second = [quad(name, 1) for name in ("inverter_p", "latch_p", "precharge_out", "precharge_xy", "switch") if name in rows]
-    bands = [
-        Band("input", "nmos", rows["input"], ring=True),
-        Band("n1", "nmos", [s for s in first_row if s] + [single("tail"), single("tail_drive_n"), single("switch_drive_n")]),
-        Band("n2", "nmos", [s for s in second_row if s] + [single("delay_n"), single("nand_n"), single("nor_n")]),
-        Band("p1", "pmos", [s for s in p_first if s] + [single("tail_drive_p"), single("switch_drive_p"), single("nor_p")]),
-        Band("p2", "pmos", [s for s in p_second if s] + [single("delay_p"), single("nand_p")]),
-    ]
+    def exchanged(segment, name):
+        """The same segment with the two sides of every pair exchanged, in place."""
+        fingers = [Finger("", f.device if f.dummy else swap_devices.get(f.device, f.device), f.kind, f.w, f.l,
+                          swap_nets.get(f.g, f.g), swap_nets.get(f.left, f.left), swap_nets.get(f.right, f.right),
+                          f.position, f.dummy) for f in segment.fingers]
+        return Segment(name, fingers, segment.pair, segment.side)
+
+    def mirrored(segment, name, swap):
+        """The segment's mirror image beyond the axis, with or without the exchange."""
+        net = (lambda n: swap_nets.get(n, n)) if swap else (lambda n: n)
+        device = (lambda d: swap_devices.get(d, d)) if swap else (lambda d: d)
+        low = min(f.position for f in segment.fingers)
+        high = max(f.position for f in segment.fingers)
+        fingers = [Finger("", f.device if f.dummy else device(f.device), f.kind, f.w, f.l, net(f.g),
+                          net(f.right), net(f.left), low + high - f.position, f.dummy)
+                   for f in reversed(segment.fingers)]
+        return Segment(name, fingers, segment.pair, "right")
+
+    def half(name, members, pair=""):
+        return strip(name, [devices[member] for member in members], sizes, QUAD.dummies, pair=pair)
+
+    def centre(name, members, pair):
+        segment = strip(name, [devices[member] for member in members], sizes, QUAD.dummies, pair=pair)
+        segment.side = "centre"
+        return segment
+
+    def generator(name, kind, groups):
+        """Half of each gate on each side of the axis, so the phases load both sides alike."""
+        left = []
+        for group in groups:
+            count = sizes[group].fingers
+            if count % 2:
+                raise SpecError(f"{spec.sizes_path}: '{group}' needs an even finger count, half on each side")
+            members = [device for device in singles[group] for _ in range(count // 2)]
+            left.append(strip(group, members, sizes))
+        right = [mirrored(segment, f"{segment.name}_r", False) for segment in left]
+        return Band(name, kind, left + right, layout="mirror")
+
+    def mirror_band(name, kind, centre_segment, left):
+        right = [mirrored(segment, f"{segment.name}_r", True) for segment in left]
+        return Band(name, kind, [centre_segment] + left + right, layout="mirror")
+
+    for name in pairs:
+        if name != "input" and patterns.get(name, QUAD).rows != QUAD.rows:
+            raise SpecError(f"{spec.path}: pair '{name}' is placed as a mirrored quad; its pattern must be AB/BA")
+    if any(sizes[name].fingers != 2 for name in pairs if name != "input"):
+        raise SpecError(f"{spec.sizes_path}: every pair but the input pair needs two fingers per device")
+
+    # nmos: latch pair across the axis, inverter and hold halves beside it
+    n_first = mirror_band("n1", "nmos", centre("latch_n_1", ["M3", "M4"], "latch_n"),
+                          [half("inverter_n_1", ["M16"], "inverter_n"), half("hold_1", ["M14"], "hold")])
+    n_second_left = [exchanged(segment, segment.name.replace("_1", "_2"))
+                     for segment in n_first.segments if segment.side == "left"]
+    n_second = mirror_band("n2", "nmos", centre("latch_n_2", ["M4", "M3"], "latch_n"), n_second_left)
+
+    # pmos: input switches across the axis, latch with inverter and both precharge pairs beside them
+    p_left = [half("latch_p_1", ["M5", "M18"], "latch_p"), half("precharge_1", ["M8", "M10"], "precharge_out")]
+    p_first = mirror_band("p1", "pmos", centre("switch_1", ["M12", "M13"], "switch"), p_left)
+    p_second = mirror_band("p2", "pmos", centre("switch_2", ["M13", "M12"], "switch"),
+                           [exchanged(segment, segment.name.replace("_1", "_2")) for segment in p_left])
+
     if len(rows["input"]) != 1:
         raise SpecError(f"{spec.path}: the input pair is placed on one strip; use a one-row pattern")
-    # both ends of an ABBAABBA strip are x, so its dummies load x alone; a strip of two dummies
-    # sharing one y diffusion carries the same junction and overlap on y
     strip_row = rows["input"][0]
+    strip_row.side = "centre"
+    tail_left = strip("tail", [devices["M7"]] * (sizes["tail"].fingers // 2), sizes)
+    if sizes["tail"].fingers % 2:
+        raise SpecError(f"{spec.sizes_path}: the tail needs an even finger count, half on each side of the strip")
+    tail_left.fingers = [Finger(f.name, f.device, f.kind, f.w, f.l, f.g, f.right, f.left, f.position)
+                         if f.left == devices["M7"].d else f for f in tail_left.fingers]
+    input_band = Band("input", "nmos", [strip_row, tail_left, mirrored(tail_left, "tail_r", False)],
+                      ring=True, layout="symmetric")
+
+    # both ends of an ABBAABBA strip are x, so its dummies load x alone; a strip of two dummies
+    # sharing one y diffusion, centred below it, carries the same junction and overlap on y
     a, b = pairs["input"]
     active = [finger for finger in strip_row.fingers if not finger.dummy]
     ends = {active[0].left, active[-1].right}
+    bands = [input_band]
     if ends == {a.d} or ends == {b.d}:
         other = b.d if ends == {a.d} else a.d
         size = sizes["input"]
         rail = active[0].body
         balance = [Finger("", "", size.type, size.w, size.l, rail, rail, other, 0, True),
                    Finger("", "", size.type, size.w, size.l, rail, other, rail, 1, True)]
-        bands[0].segments.append(Segment("input_balance", balance))
+        bands.insert(0, Band("balance", "nmos", [Segment("input_balance", balance, side="centre")],
+                             ring=True, layout="symmetric"))
     elif len(ends) != 2 and strip_row.fingers[0].dummy:
         raise SpecError(f"{spec.path}: the input pattern {patterns['input'].text} ends on the common net; "
                         "its drains are left unbalanced")
+
+    # the latch core sits in one stack, and the phase generator above it, so the latch nodes stay short
+    bands += [n_first, n_second, Band("straps", "nmos", layout="straps"), p_first, p_second,
+              generator("pgen", "pmos", ("switch_drive_p", "tail_drive_p", "nor_p", "nand_p", "delay_p")),
+              generator("ngen", "nmos", ("switch_drive_n", "tail_drive_n", "nor_n", "nand_n", "delay_n"))]
 
     counts = {}
     for band in bands:
@@ -255,4 +338,4 @@ def build(spec):
                     counts[finger.device] = counts.get(finger.device, 0) + 1
                     finger.name = f"{finger.device}_{counts[finger.device]}"
                     finger.d, finger.s = devices[finger.device].d, devices[finger.device].s
-    return Circuit(spec.cell, devices, pair_list, bands, sizes)
+    return Circuit(spec.cell, devices, pair_list, bands, sizes, swap_nets)

@@ -7,7 +7,6 @@ from .circuit import LABELLED, PORTS
 from .devices import variant_name
 
 GRID = 0.005
-CORE_X = 1.6
 BOTTOM_PORTS = ("BL", "BLB", "EN")
 TOP_PORTS = ("Q", "QB")
 
@@ -77,6 +76,8 @@ class Track:
     x0: float
     x1: float
     y: float = 0.0
+    row: int = 0
+    key: str = ""
 
 
 @dataclass
@@ -88,6 +89,7 @@ class Placed:
     ring: tuple = ()
     well: tuple = ()
     bbox: tuple = ()
+    axis: float = 0.0
 
 
 class Drawing:
@@ -173,11 +175,13 @@ def matched_nets(circuit):
 
 
 def place(circuit, devices_path, tech, output):
+    """Place every finger, route the block and write its GDS; the block is built about its axis at x = 0."""
     library = gdstk.read_gds(str(devices_path))
     cells = {cell.name: cell for cell in library.cells}
     for cell in cells.values():
         cell.remove(*cell.labels)
     rules = Rules(tech)
+    swap = circuit.swap
     top = gdstk.Cell(circuit.cell)
     draw = Drawing(top, tech)
     placed = Placed()
@@ -191,40 +195,61 @@ def place(circuit, devices_path, tech, output):
             variants[name] = read_variant(cells[name], tech)
         return variants[name]
 
-    # segment widths and x positions
+    def extent(segment):
+        kinds = {variant_name(f.kind, f.w, f.l) for f in segment.fingers}
+        if len(kinds) != 1:
+            raise LayoutError(f"segment {segment.name} mixes variants {sorted(kinds)}")
+        shape = variant(segment.fingers[0])
+        low = min(f.position for f in segment.fingers)
+        high = max(f.position for f in segment.fingers)
+        return shape, low, high, (high - low) * shape.pitch + shape.width
+
+    # x of every segment
     gap = 0.5
-    pair_x = {}
     band_segments = []
     for band in circuit.bands:
-        cursor, entries = CORE_X, []
-        for segment in band.segments:
-            kinds = {variant_name(f.kind, f.w, f.l) for f in segment.fingers}
-            if len(kinds) != 1:
-                raise LayoutError(f"segment {segment.name} mixes variants {sorted(kinds)}")
-            shape = variant(segment.fingers[0])
-            low = min(f.position for f in segment.fingers)
-            high = max(f.position for f in segment.fingers)
-            width = (high - low) * shape.pitch + shape.width
-            if segment.pair and segment.pair in pair_x:
-                x = pair_x[segment.pair]
-            else:
-                x = cursor
-            if segment.pair:
-                pair_x[segment.pair] = x
-            entries.append((segment, shape, x - low * shape.pitch, width))
-            cursor = max(cursor, x + width + gap)
+        entries = []
+        if band.layout == "packed":
+            sizes = [extent(segment) for segment in band.segments]
+            cursor = -(sum(size[3] for size in sizes) + gap * (len(sizes) - 1)) / 2
+            for segment, (shape, low, high, width) in zip(band.segments, sizes):
+                entries.append((segment, shape, snap(cursor - low * shape.pitch)))
+                cursor += width + gap
+        elif band.layout in ("mirror", "symmetric"):
+            centre = [segment for segment in band.segments if segment.side == "centre"]
+            left = [segment for segment in band.segments if segment.side == "left"]
+            right = [segment for segment in band.segments if segment.side == "right"]
+            if len(centre) > 1 or len(left) != len(right):
+                raise LayoutError(f"band {band.name} is not symmetric")
+            edge = -0.3
+            if centre:
+                shape, low, high, width = extent(centre[0])
+                entries.append((centre[0], shape, snap(-width / 2 - low * shape.pitch)))
+                edge = -width / 2 - gap
+            for segment, mirror in zip(left, right):
+                shape, low, high, width = extent(segment)
+                origin = snap(edge - width - low * shape.pitch)
+                entries.append((segment, shape, origin))
+                entries.append((mirror, shape, snap(-(origin + (low + high) * shape.pitch) - shape.width)))
+                edge -= width + gap
         band_segments.append(entries)
-    core_width = max(snap(origin + min(f.position for f in segment.fingers) * shape.pitch + width)
-                     for entries in band_segments for segment, shape, origin, width in entries)
 
     # fingers, gate contacts and pins, in band coordinates (diffusion bottom at y = 0)
     band_pins, band_tops, band_draw = [], [], []
     for band, entries in zip(circuit.bands, band_segments):
-        top_of_activ = max(shape.activ[3] for _, shape, _, _ in entries)
+        if not entries:
+            band_pins.append([])
+            band_tops.append((0.0, 0.0))
+            band_draw.append([])
+            continue
+        top_of_activ = max(shape.activ[3] for _, shape, _ in entries)
         contact_y = snap(top_of_activ + 0.3 + rules.contact / 2)
         pins, draws = [], []
-        for segment, shape, origin, _ in entries:
+        for segment, shape, origin in entries:
             seen = {}
+            active = [f.position for f in segment.fingers if not f.dummy]
+            first = min(f.position for f in segment.fingers)
+            last = max(f.position for f in segment.fingers)
             for finger in segment.fingers:
                 x = snap(origin + finger.position * shape.pitch)
                 draws.append(("cell", shape.cell, x))
@@ -240,8 +265,13 @@ def place(circuit, devices_path, tech, output):
                 gc = snap(x + (gx0 + gx1) / 2)
                 draws.append(("gate", x + gx0, x + gx1, gy1, contact_y, gc))
                 if finger.dummy:
-                    # a dummy's gate is tied over its own outer diffusion, which is on the rail already
-                    outer = x + (shape.columns[0] if finger.left == finger.g else shape.columns[1])
+                    # a dummy's gate is tied over the segment's outer diffusion, which is on the rail already
+                    if active and finger.position < min(active):
+                        outer = origin + first * shape.pitch + shape.columns[0]
+                    elif active:
+                        outer = origin + last * shape.pitch + shape.columns[1]
+                    else:
+                        outer = x + (shape.columns[0] if finger.left == finger.g else shape.columns[1])
                     draws.append(("tie", snap(outer), gc, shape.metal[1], contact_y))
                 else:
                     pins.append(Pin(finger.g, gc, snap(contact_y - rules.contact / 2 - rules.m1_end), "top"))
@@ -249,95 +279,233 @@ def place(circuit, devices_path, tech, output):
         band_tops.append((top_of_activ, contact_y))
         band_draw.append(draws)
 
-    # metal3 columns for nets that leave a channel
-    channel_nets = {}
-    for index, pins in enumerate(band_pins):
+    # the right half of a mirror band must be the left half's image with the pairs exchanged
+    def image(net):
+        return swap.get(net, net)
+
+    for band, pins in zip(circuit.bands, band_pins):
+        if band.layout != "mirror":
+            continue
+        left = {(pin.channel, pin.net, pin.x) for pin in pins if pin.x < -1e-6}
+        right = {(pin.channel, image(pin.net), snap(-pin.x)) for pin in pins if pin.x > 1e-6}
+        if left != right:
+            raise LayoutError(f"band {band.name}: its halves are not mirror images")
         for pin in pins:
-            channel_nets.setdefault(pin.net, set()).add((index, pin.channel))
-    needs_column = sorted(net for net, where in channel_nets.items()
-                          if len(where) > 1 or net in PORTS)
-    slots = [snap(0.6 + k * rules.column_pitch) for k in range(int(core_width / rules.column_pitch) + 1)]
-    spans = {}
-    for index, pins in enumerate(band_pins):
+            if abs(pin.x) <= 1e-6 and image(pin.net) != pin.net:
+                raise LayoutError(f"band {band.name}: {pin.net} has a pin on the axis")
+
+    # metal3 columns: the left column of a mirror net serves its left half, and its image
+    # beyond the axis serves the partner's right half
+    channels = {}
+    for index, (band, pins) in enumerate(zip(circuit.bands, band_pins)):
         for pin in pins:
-            low, high = spans.get((pin.net, index, pin.channel), (pin.x, pin.x))
-            spans[(pin.net, index, pin.channel)] = (min(low, pin.x), max(high, pin.x))
+            channels.setdefault(pin.net, set()).add((index, pin.channel))
+    mirror_nets = {pin.net for band, pins in zip(circuit.bands, band_pins) if band.layout == "mirror" for pin in pins}
+    full_nets = {pin.net for band, pins in zip(circuit.bands, band_pins) if band.layout != "mirror" for pin in pins}
+    pairs = [(a, b) for a, b in matched_nets(circuit) if a in mirror_nets or b in mirror_nets]
+    step = rules.column_pitch
+    half_width = max(abs(origin + position * shape.pitch + offset)
+                     for entries in band_segments for segment, shape, origin in entries
+                     for position in (min(f.position for f in segment.fingers),
+                                      max(f.position for f in segment.fingers))
+                     for offset in (0.0, shape.width))
+    slots = [snap(-step * k) for k in range(1, int(half_width / step) + 2)]
+    reach = {}
+    for band, pins in zip(circuit.bands, band_pins):
+        for pin in pins:
+            x = pin.x if band.layout == "mirror" else -abs(pin.x)
+            if band.layout == "mirror" and pin.x > 1e-6:
+                continue
+            low, high = reach.get(pin.net, (x, x))
+            reach[pin.net] = (min(low, x), max(high, x))
 
     def cost(net, slot):
-        extra = 0.0
-        for (name, _, _), (low, high) in spans.items():
-            if name == net:
-                extra += max(0.0, low - slot, slot - high)
-        return extra
+        low, high = reach.get(net, (slot, slot))
+        return max(0.0, low - slot, slot - high)
 
-    matched = [(a, b) for a, b in matched_nets(circuit) if a in needs_column and b in needs_column]
-    # a matched pair takes two adjacent slots and keeps the slots beside them empty
+    # every column has its image beyond the axis, so a column next to any other is matched by
+    # the partner's image next to that column's image. A pair's two columns keep one slot
+    # between them for another net, because two nets of a pair side by side slow the latch by
+    # twice their coupling.
+    left_of, taken = {}, set()
+
+    def cost(net, slot):
+        low, high = reach.get(net, (slot, slot))
+        return max(0.0, low - slot, slot - high)
+
+    def open_slots(offsets):
+        while True:
+            found = [s for s in slots if all(snap(s - k * step) in slots and snap(s - k * step) not in taken
+                                             for k in offsets)]
+            if found:
+                return found
+            slots.append(snap(slots[-1] - step))
+
+    singles = [net for net in mirror_nets if image(net) == net and net != "EN" and
+               (len(channels[net]) > 1 or net in PORTS or net in full_nets)]
+    groups = [((a, 0), (b, 2)) for a, b in pairs] + [((net, 0),) for net in singles]
+    groups.sort(key=lambda group: (-max(len(channels[net]) for net, _ in group), group))
+    for group in groups:
+        offsets = [offset for _, offset in group]
+        slot = min(open_slots(offsets),
+                   key=lambda s: (sum(cost(net, snap(s - offset * step)) for net, offset in group), -s))
+        for net, offset in group:
+            left_of[net] = snap(slot - offset * step)
+            taken.add(left_of[net])
     reserved = set()
-    for a, b in matched:
-        step = rules.column_pitch
-        free = [slot for slot in slots
-                if all(snap(slot + k * step) in slots and snap(slot + k * step) not in placed.columns.values()
-                       for k in (0, 1)) and not {slot, snap(slot + step)} & reserved]
-        if not free:
-            raise LayoutError(f"no two adjacent column slots left for {a} and {b}")
-        slot = min(free, key=lambda slot: (cost(a, slot) + cost(b, snap(slot + rules.column_pitch)), slot))
-        placed.columns[a], placed.columns[b] = slot, snap(slot + step)
-        reserved |= {snap(slot - step), snap(slot + 2 * step)}
-    for net in sorted(needs_column, key=lambda n: (-len(channel_nets[n]), n)):
-        if net in placed.columns:
+    columns = {}
+    for net, slot in left_of.items():
+        columns.setdefault(net, []).append(slot)
+        columns.setdefault(image(net), []).append(snap(-slot))
+    columns["EN"] = [0.0]
+    for net in sorted(full_nets - mirror_nets - set(columns)):
+        if len(channels[net]) < 2:
             continue
-        free = [slot for slot in slots if slot not in placed.columns.values() and slot not in reserved]
-        if not free:
-            slot = snap(max(slots) + rules.column_pitch)
-            slots.append(slot)
-            free = [slot]
-        placed.columns[net] = min(free, key=lambda slot: (cost(net, slot), slot))
+        used = taken | {snap(-s) for s in taken} | reserved | {snap(-s) for s in reserved}
+        candidates = [s for s in slots + [snap(-s) for s in slots] if s not in used]
+        if not candidates:
+            extend()
+            candidates = [slots[-1]]
+        pin_x = [pin.x for pins in band_pins for pin in pins if pin.net == net]
+        centre = sum(pin_x) / len(pin_x)
+        slot = min(candidates, key=lambda s: (abs(s - centre), s))
+        columns[net] = [slot]
+        taken.add(slot)
+    placed.columns = columns
 
-    # tracks in each channel
-    matched_pairs = matched_nets(circuit)
+    # a net that maps onto itself needs its two halves joined once: by a whole-band track, by
+    # a rail, or across the axis in the mirror channel where its left track ends nearest to it
+    join_at = {}
+    for net in mirror_nets:
+        if image(net) != net or net in full_nets or net in ("VSS", "VDD"):
+            continue
+        best = None
+        for index, (band, pins) in enumerate(zip(circuit.bands, band_pins)):
+            if band.layout != "mirror":
+                continue
+            for channel in ("bottom", "top"):
+                xs = [pin.x for pin in pins if pin.channel == channel and pin.net == net and pin.x <= 1e-6]
+                if xs and (best is None or -max(xs) < best[0]):
+                    best = (-max(xs), (index, channel))
+        join_at[net] = best[1]
+
+    # tracks
+    half_track = rules.half_track
     band_tracks = []
-    for index, pins in enumerate(band_pins):
+    for index, (band, pins) in enumerate(zip(circuit.bands, band_pins)):
         tracks = {}
         for channel in ("bottom", "top"):
-            spans = {}
+            spans, joined = {}, set()
             for pin in pins:
-                if pin.channel == channel:
-                    spans.setdefault(pin.net, []).append(pin.x)
-            extent = {}
+                if pin.channel != channel:
+                    continue
+                if band.layout == "mirror":
+                    if pin.x > 1e-6:
+                        continue
+                    if abs(pin.x) <= 1e-6 or join_at.get(pin.net) == (index, channel):
+                        joined.add(pin.net)
+                spans.setdefault(pin.net, []).append(pin.x)
+            extent_of, groups = {}, []
             for net, xs in spans.items():
-                if net in placed.columns:
-                    xs = xs + [placed.columns[net]]
-                extent[net] = (min(xs), max(xs))
-            # both nets of a matched pair get the same span, on adjacent tracks
-            groups = []
-            for a, b in matched_pairs:
-                if a in extent and b in extent:
-                    low = min(extent[a][0], extent[b][0])
-                    high = max(extent[a][1], extent[b][1])
-                    extent[a] = extent[b] = (low, high)
-                    groups.append((a, b))
+                if band.layout == "mirror":
+                    targets = [x for x in columns.get(net, []) if x <= 0]
+                    if 0.0 in targets:
+                        joined.add(net)
+                else:
+                    targets = columns.get(net, [])
+                xs = xs + targets
+                if len(xs) < 2 and net not in joined:
+                    if len(channels[net]) > 1:
+                        raise LayoutError(f"net {net} has no column to leave band {band.name}")
+                    continue
+                extent_of[net] = (min(xs), max(xs))
+            if band.layout != "mirror":
+                # whole-band tracks are symmetric about the axis, so they cross each column and its image
+                for net, (low, high) in list(extent_of.items()):
+                    reach_x = max(-low, high)
+                    extent_of[net] = (-reach_x, reach_x)
+                # a pair runs on adjacent rows between two rail shields, so both see the same neighbours
+                rail = "VSS" if band.kind == "nmos" else "VDD"
+                rail_reach = min((abs(x) for x in columns.get(rail, [])), default=None)
+                for a, b in matched_nets(circuit):
+                    # a net whose partner has no pin here still gets a twin track for the partner
+                    if (a in extent_of) != (b in extent_of) and a in columns and b in columns:
+                        present = a if a in extent_of else b
+                        extent_of[b if present == a else a] = extent_of[present]
+                    if a in extent_of and b in extent_of:
+                        if rail_reach is None:
+                            raise LayoutError(f"band {band.name} has no {rail} column for its shields")
+                        reach_x = max(extent_of[a][1], extent_of[b][1], rail_reach)
+                        shields = (f"shield:{rail}:{a}:low", f"shield:{rail}:{a}:high")
+                        for key in (a, b) + shields:
+                            extent_of[key] = (-reach_x, reach_x)
+                        groups.append((shields[0], a, b, shields[1]))
             intervals = []
-            for net, (low, high) in extent.items():
-                x0, x1 = low - rules.half_track, max(high + rules.half_track, low - rules.half_track + 0.8)
-                intervals.append((snap(x0), snap(x1), net))
+            for net, (low, high) in extent_of.items():
+                x0 = snap(low - half_track)
+                if net in joined:
+                    x1 = 0.0
+                elif band.layout == "mirror":
+                    # a short track grows away from the axis, to keep its image clear
+                    x1 = snap(high + half_track)
+                    x0 = min(x0, snap(x1 - 0.8))
+                    if x1 > -(rules.metal_space / 2 + 0.004):
+                        raise LayoutError(f"net {net} reaches the axis in band {band.name}")
+                else:
+                    x1 = snap(max(high + half_track, x0 + 0.8))
+                intervals.append((x0, x1, net))
             rows, count = _left_edge(intervals, rules.metal_space + 0.05, groups)
-            tracks[channel] = ([Track(net, channel, x0, x1) for x0, x1, net in intervals], rows, count)
+            tracks[channel] = ([Track(net.split(":")[1] if net.startswith("shield:") else net, channel, x0, x1,
+                                      key=net) for x0, x1, net in intervals], rows, count)
         band_tracks.append(tracks)
 
-    # vertical stack of bands
+    # straps across the axis for pairs that no whole-band track joins
+    joined_across = {pin.net for band, pins in zip(circuit.bands, band_pins) if band.layout != "mirror"
+                     for pin in pins}
+    straps, strapped = [], [(a, b) for a, b in pairs if not (a in joined_across and b in joined_across)]
+    if strapped:
+        # each pair between two VSS shields; a shield spans its neighbours and reaches a VSS column
+        shield_reach = min(abs(x) for x in columns["VSS"])
+        reaches = [max(abs(x) for x in columns[a] + columns[b]) for a, b in strapped]
+        for index, (a, b) in enumerate(strapped):
+            below = max([reaches[index], shield_reach] + reaches[index - 1:index])
+            straps.append(Track("VSS", "strap", snap(-below - half_track), snap(below + half_track),
+                                row=3 * index, key=f"shield:{index}"))
+            for offset, net in ((1, a), (2, b)):
+                straps.append(Track(net, "strap", snap(-reaches[index] - half_track),
+                                    snap(reaches[index] + half_track), row=3 * index + offset, key=net))
+        last = max(reaches[-1], shield_reach)
+        straps.append(Track("VSS", "strap", snap(-last - half_track), snap(last + half_track),
+                            row=3 * len(strapped), key="shield:last"))
+
+    # vertical stack
     ring_margin, ring_width = 0.35, 0.36
     rail_height = 0.8
     y = rail_height + 0.6
     band_y, channel_edges = [], []
-    nwell_start = None
+    nwell_start, nwell_end, ring_low, ring_high = None, None, None, None
     for index, band in enumerate(circuit.bands):
-        tracks = band_tracks[index]
         top_of_activ, contact_y = band_tops[index]
         if band.kind == "pmos" and nwell_start is None:
             nwell_start = y
             y += 0.6 + ring_width + ring_margin
-        if band.ring:
+        if band.kind == "nmos" and nwell_start is not None and nwell_end is None:
+            # the well's ring closes below the next nmos band, and its top side is the VDD rail
+            y += ring_margin + ring_width
+            nwell_end = snap(y)
+            y += 0.6
+        if band.ring and ring_low is None:
             y += ring_width + ring_margin
+            ring_low = y
+        if band.layout == "straps":
+            rows = max((track.row for track in straps), default=0) + 2
+            for track in straps:
+                track.y = snap(y + 0.3 + track.row * rules.track_pitch)
+            band_y.append(y)
+            channel_edges.append((snap(y), snap(y + rows * rules.track_pitch)))
+            y += rows * rules.track_pitch + 0.3
+            continue
+        tracks = band_tracks[index]
         bottom_depth = 0.45 + max(0, tracks["bottom"][2] - 1) * rules.track_pitch + rules.pad_y / 2
         origin = snap(y + bottom_depth)
         first_top = contact_y + 0.35
@@ -345,18 +513,21 @@ def place(circuit, devices_path, tech, output):
         band_y.append(origin)
         channel_edges.append((snap(y), snap(origin + top_height)))
         y = origin + top_height + 0.45
-        if band.ring:
-            y += ring_margin + ring_width
         for track in tracks["bottom"][0]:
-            track.y = snap(origin - 0.45 - tracks["bottom"][1][track.net] * rules.track_pitch)
+            track.y = snap(origin - 0.45 - tracks["bottom"][1][track.key] * rules.track_pitch)
         for track in tracks["top"][0]:
-            track.y = snap(origin + first_top + tracks["top"][1][track.net] * rules.track_pitch)
-    if nwell_start is not None:
+            track.y = snap(origin + first_top + tracks["top"][1][track.key] * rules.track_pitch)
+        if band.ring and (index + 1 == len(circuit.bands) or not circuit.bands[index + 1].ring):
+            ring_high = snap(y - 0.45)
+            y += ring_margin + ring_width
+    if nwell_start is not None and nwell_end is None:
         y += ring_margin
     top_rail = snap(y + 0.3)
     height = snap(top_rail + rail_height)
-    right = snap(max(core_width + CORE_X - 0.4, max(placed.columns.values(), default=0) + 0.6))
-    left = 0.0
+    top_net = "VDD" if circuit.bands[-1].kind == "pmos" else "VSS"
+    column_reach = max((abs(x) for xs in columns.values() for x in xs), default=0.0)
+    right = snap(max(half_width + 1.2, column_reach + 0.8))
+    left = -right
 
     # devices and gate contacts
     for index, draws in enumerate(band_draw):
@@ -381,81 +552,118 @@ def place(circuit, devices_path, tech, output):
 
     # one p+ implant over each pmos band, so the gaps between its segments hold no pSD notch
     for index, band in enumerate(circuit.bands):
-        if band.kind != "pmos":
+        if band.kind != "pmos" or not band_draw[index]:
             continue
         origin = band_y[index]
-        cells = [(item[1], item[2]) for item in band_draw[index] if item[0] == "cell"]
-        shapes = [read_variant(cell, tech) for cell, _ in cells]
-        x0 = min(x + shape.activ[0] for (_, x), shape in zip(cells, shapes)) - 0.18
-        x1 = max(x + shape.activ[2] for (_, x), shape in zip(cells, shapes)) + 0.18
-        y0 = min(shape.activ[1] for shape in shapes) - 0.3
-        y1 = max(shape.activ[3] for shape in shapes) + 0.3
+        cells_here = [(variants[item[1].name], item[2]) for item in band_draw[index] if item[0] == "cell"]
+        x0 = min(x + shape.activ[0] for shape, x in cells_here) - 0.18
+        x1 = max(x + shape.activ[2] for shape, x in cells_here) + 0.18
+        y0 = min(shape.activ[1] for shape, _ in cells_here) - 0.3
+        y1 = max(shape.activ[3] for shape, _ in cells_here) + 0.3
         draw.rect("pSD.drawing", x0, origin + y0, x1, origin + y1)
 
-    # risers, vias and tracks
+    # risers, vias and tracks; a mirror band draws its left half and that half's image
     via_points = {}
-    for index, pins in enumerate(band_pins):
+
+    def shapes(layer, x0, y0, x1, y1, mirror):
+        draw.rect(layer, x0, y0, x1, y1)
+        if mirror:
+            draw.rect(layer, -x1, y0, -x0, y1)
+
+    def via2(x, y, mirror):
+        shapes("Via2.drawing", x - rules.via / 2, y - rules.via / 2, x + rules.via / 2, y + rules.via / 2, mirror)
+        via_points.setdefault(snap(x), []).append(y)
+        if mirror:
+            via_points.setdefault(snap(-x), []).append(y)
+
+    for index, (band, pins) in enumerate(zip(circuit.bands, band_pins)):
+        if band.layout == "straps":
+            continue
+        mirror = band.layout == "mirror"
         origin = band_y[index]
-        tracks = {(t.channel, t.net): t for channel in ("bottom", "top") for t in band_tracks[index][channel][0]}
+        tracks = {(t.channel, t.key): t for channel in ("bottom", "top") for t in band_tracks[index][channel][0]}
         for pin in pins:
+            if mirror and pin.x > 1e-6 or (pin.channel, pin.net) not in tracks:
+                continue
             track = tracks[(pin.channel, pin.net)]
             pin_y = origin + pin.y
-            if pin.channel == "bottom":
-                draw.rect("Metal1.drawing", pin.x - rules.m1_width / 2, track.y, pin.x + rules.m1_width / 2, pin_y + 0.01)
-            else:
-                draw.rect("Metal1.drawing", pin.x - rules.m1_width / 2, pin_y, pin.x + rules.m1_width / 2, track.y)
-            draw.rect("Metal1.drawing", pin.x - rules.pad_x / 2, track.y - rules.pad_y / 2,
-                      pin.x + rules.pad_x / 2, track.y + rules.pad_y / 2)
-            draw.square("Via1.drawing", pin.x, track.y, rules.via)
+            reflect = mirror and pin.x < -1e-6
+            low, high = (track.y, pin_y + 0.01) if pin.channel == "bottom" else (pin_y, track.y)
+            shapes("Metal1.drawing", pin.x - rules.m1_width / 2, low, pin.x + rules.m1_width / 2, high, reflect)
+            shapes("Metal1.drawing", pin.x - rules.pad_x / 2, track.y - rules.pad_y / 2,
+                   pin.x + rules.pad_x / 2, track.y + rules.pad_y / 2, reflect)
+            shapes("Via1.drawing", pin.x - rules.via / 2, track.y - rules.via / 2,
+                   pin.x + rules.via / 2, track.y + rules.via / 2, reflect)
         for track in tracks.values():
-            draw.rect("Metal2.drawing", track.x0, track.y - rules.metal_width / 2, track.x1, track.y + rules.metal_width / 2)
+            shapes("Metal2.drawing", track.x0, track.y - rules.metal_width / 2, track.x1,
+                   track.y + rules.metal_width / 2, mirror)
             placed.tracks.append(track)
-            if track.net in placed.columns:
-                via_points.setdefault(track.net, []).append(track.y)
-                draw.square("Via2.drawing", placed.columns[track.net], track.y, rules.via)
+            for x in columns.get(track.net, []):
+                if mirror and x == 0.0 and track.x1 == 0.0:
+                    via2(x, track.y, False)
+                elif track.x0 < x < track.x1 and (not mirror or x < 0):
+                    via2(x, track.y, mirror)
+    for track in straps:
+        draw.rect("Metal2.drawing", track.x0, track.y - rules.metal_width / 2, track.x1, track.y + rules.metal_width / 2)
+        placed.tracks.append(track)
+        for x in columns[track.net]:
+            if track.x0 < x < track.x1:
+                via2(x, track.y, False)
 
     # rails: p+ tap under VSS at the bottom, n+ tap under VDD at the top
     pad_w, pad_h = 0.3, 0.5
-    for net, y0 in (("VSS", 0.0), ("VDD", top_rail)):
+    def rail_taps(net, ry):
+        for cx in columns.get(net, []):
+            draw.rect("Metal2.drawing", cx - pad_w / 2, ry - pad_h / 2, cx + pad_w / 2, ry + pad_h / 2)
+            draw.square("Via1.drawing", cx, ry, rules.via)
+            via2(cx, ry, False)
+
+    for net, y0, label in (("VSS", 0.0, True), (top_net, top_rail, top_net != "VSS")):
         y1 = y0 + rail_height
         draw.rect("Metal1.drawing", left, y0, right, y1)
         draw.rect("Activ.drawing", left + 0.4, y0 + 0.25, right - 0.4, y1 - 0.25)
         if net == "VSS":
             draw.rect("pSD.drawing", left + 0.3, y0 + 0.15, right - 0.3, y1 - 0.15)
         _contact_row(draw, rules, left + 0.5, right - 0.5, (y0 + y1) / 2)
-        draw.label("Metal1.text", net, left + 0.6, (y0 + y1) / 2)
-        if net in placed.columns:
-            cx = placed.columns[net]
-            ry = snap((y0 + y1) / 2)
-            draw.rect("Metal2.drawing", cx - pad_w / 2, ry - pad_h / 2, cx + pad_w / 2, ry + pad_h / 2)
-            draw.square("Via1.drawing", cx, ry, rules.via)
-            draw.square("Via2.drawing", cx, ry, rules.via)
-            via_points.setdefault(net, []).append(ry)
+        if label:
+            draw.label("Metal1.text", net, left + 0.6, (y0 + y1) / 2)
+        rail_taps(net, snap((y0 + y1) / 2))
+    if nwell_end is not None:
+        rail_taps("VDD", snap(nwell_end - ring_width / 2))
+        draw.label("Metal1.text", "VDD", left + 0.6, snap(nwell_end - ring_width / 2))
 
-    # port pins on metal2 at the edges
+    # port pins on metal2 at the edges; a pair's two pins are mirror images
     for net in PORTS:
-        if net in ("VDD", "VSS") or net not in placed.columns:
+        if net in ("VDD", "VSS"):
             continue
-        cx = placed.columns[net]
+        if net not in columns:
+            raise LayoutError(f"port {net} has no column")
+        second = {b: a for a, b in pairs}
+        cx = snap(-left_of[second[net]]) if net in second else left_of.get(net, columns[net][0])
         py = snap(pad_h / 2 + 0.05) if net in BOTTOM_PORTS else snap(height - pad_h / 2 - 0.05)
         draw.rect("Metal2.drawing", cx - pad_w / 2, py - pad_h / 2, cx + pad_w / 2, py + pad_h / 2)
         draw.rect("Metal2.pin", cx - pad_w / 2, py - pad_h / 2, cx + pad_w / 2, py + pad_h / 2)
-        draw.square("Via2.drawing", cx, py, rules.via)
         draw.label("Metal2.text", net, cx, py)
-        via_points.setdefault(net, []).append(py)
+        via2(cx, py, False)
 
-    # metal3 columns
-    partner = {}
-    for a, b in matched_pairs:
-        partner[a], partner[b] = b, a
-    for net, cx in placed.columns.items():
-        points = via_points.get(net, [])
-        if len(points) < 2:
-            raise LayoutError(f"net {net} has a column but reaches it {len(points)} times")
-        reach = points + (via_points.get(partner[net], []) if partner.get(net) in placed.columns else [])
-        y0 = min(reach) - rules.half_track
-        y1 = max(max(reach) + rules.half_track, y0 + 0.8)
-        draw.rect("Metal3.drawing", cx - rules.metal_width / 2, y0, cx + rules.metal_width / 2, y1)
+    # metal3 columns, equal in length for both nets of a pair and for both images of a net
+    groups = []
+    for a, b in pairs:
+        groups.append({left_of[a], left_of[b], snap(-left_of[a]), snap(-left_of[b])})
+    for net, slot in left_of.items():
+        if image(net) == net:
+            groups.append({slot, snap(-slot)})
+    grouped = set().union(*groups) if groups else set()
+    groups += [{x} for xs in columns.values() for x in xs if x not in grouped]
+    for group in groups:
+        points = [y for x in group for y in via_points.get(x, [])]
+        for x in group:
+            if len(via_points.get(x, [])) < 1 or len(points) < 2:
+                raise LayoutError(f"column at x = {x} is reached {len(via_points.get(x, []))} times")
+        y0 = min(points) - half_track
+        y1 = max(max(points) + half_track, y0 + 0.8)
+        for x in group:
+            draw.rect("Metal3.drawing", x - rules.metal_width / 2, y0, x + rules.metal_width / 2, y1)
 
     # internal net labels on their tracks
     for net in LABELLED:
@@ -465,31 +673,52 @@ def place(circuit, devices_path, tech, output):
         track = max(candidates, key=lambda t: t.x1 - t.x0)
         draw.label("Metal2.text", net, (track.x0 + track.x1) / 2, track.y)
 
-    # guard ring around the input band, closed by the VSS rail
-    for index, band in enumerate(circuit.bands):
-        if not band.ring:
-            continue
-        low, high = channel_edges[index]
-        entries = band_segments[index]
-        x0 = min(origin + min(f.position for f in segment.fingers) * shape.pitch
-                 for segment, shape, origin, _ in entries)
-        x1 = max(origin + min(f.position for f in segment.fingers) * shape.pitch + width
-                 for segment, shape, origin, width in entries)
-        outer = (snap(x0 - ring_margin - ring_width), 0.25, snap(x1 + ring_margin + ring_width),
-                 snap(high + ring_margin + ring_width))
+    # guard ring around the input bands, closed by the VSS rail
+    if ring_low is not None:
+        ring_entries = [entry for band, entries in zip(circuit.bands, band_segments) if band.ring for entry in entries]
+        reach_x = max(abs(origin + position * shape.pitch + offset)
+                      for segment, shape, origin in ring_entries
+                      for position in (min(f.position for f in segment.fingers),
+                                       max(f.position for f in segment.fingers))
+                      for offset in (0.0, shape.width))
+        outer = (snap(-reach_x - ring_margin - ring_width), 0.25, snap(reach_x + ring_margin + ring_width),
+                 snap(ring_high + ring_margin + ring_width))
         _ring(draw, rules, outer, ring_width, "pSD.drawing", rail="bottom", rail_edge=rail_height)
         placed.ring = outer
 
     # nwell with an n+ ring, closed by the VDD rail
-    if nwell_start is not None:
-        first = next(i for i, band in enumerate(circuit.bands) if band.kind == "pmos")
+    if nwell_start is not None and nwell_end is None:
         outer = (left + 0.4, snap(nwell_start + 0.6), right - 0.4, top_rail + 0.55)
         _ring(draw, rules, outer, ring_width, None, rail="top", rail_edge=top_rail)
         draw.rect("NWell.drawing", left, nwell_start + 0.3, right, height)
         placed.well = outer
+    elif nwell_start is not None:
+        outer = (left + 0.4, snap(nwell_start + 0.6), right - 0.4, nwell_end)
+        _ring(draw, rules, outer, ring_width, None, rail=None, rail_edge=None)
+        draw.rect("NWell.drawing", left, nwell_start + 0.3, right, nwell_end + 0.3)
+        placed.well = outer
 
     draw.rect("prBoundary.drawing", left, 0, right, height)
-    placed.bbox = (left, 0.0, right, height)
+
+    # move the axis from x = 0 to the middle of a block whose corner is the origin
+    shift = -left
+    for polygon in top.polygons:
+        polygon.translate(shift, 0)
+    for label in top.labels:
+        label.origin = (snap(label.origin[0] + shift), label.origin[1])
+    for reference in top.references:
+        reference.origin = (snap(reference.origin[0] + shift), reference.origin[1])
+    placed.fingers = [(band, segment, finger, snap(x + shift)) for band, segment, finger, x in placed.fingers]
+    for track in placed.tracks:
+        track.x0, track.x1 = snap(track.x0 + shift), snap(track.x1 + shift)
+    placed.columns = {net: [snap(x + shift) for x in xs] for net, xs in columns.items()}
+    placed.axis = shift
+    if placed.ring:
+        placed.ring = (snap(placed.ring[0] + shift), placed.ring[1], snap(placed.ring[2] + shift), placed.ring[3])
+    if placed.well:
+        placed.well = (snap(placed.well[0] + shift), placed.well[1], snap(placed.well[2] + shift), placed.well[3])
+    placed.bbox = (0.0, 0.0, snap(right - left), height)
+
     library_out = gdstk.Library(circuit.cell, unit=1e-6, precision=1e-9)
     for cell in top.dependencies(True):
         library_out.add(cell)
@@ -518,10 +747,13 @@ def _contact_column(draw, rules, x, y0, y1):
 
 
 def _ring(draw, rules, outer, width, implant, rail, rail_edge):
-    """A tap ring of Activ, contacts and Metal1 whose fourth side is the rail it runs into."""
+    """A tap ring of Activ, contacts and Metal1; with rail set, that side is the rail it runs into."""
     x0, y0, x1, y1 = outer
     sides = [(x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)]
-    sides.append((x0, y1 - width, x1, y1) if rail == "bottom" else (x0, y0, x1, y0 + width))
+    if rail != "top":
+        sides.append((x0, y1 - width, x1, y1))
+    if rail != "bottom":
+        sides.append((x0, y0, x1, y0 + width))
     for sx0, sy0, sx1, sy1 in sides:
         draw.rect("Activ.drawing", sx0, sy0, sx1, sy1)
         draw.rect("Metal1.drawing", sx0, sy0, sx1, sy1)
@@ -529,9 +761,12 @@ def _ring(draw, rules, outer, width, implant, rail, rail_edge):
             draw.rect(implant, sx0 - 0.1, sy0 - 0.1, sx1 + 0.1, sy1 + 0.1)
     inset = width / 2
     if rail == "bottom":
-        low, high, row = rail_edge + 0.2, y1 - width - 0.15, y1 - inset
+        low, high, rows = rail_edge + 0.2, y1 - width - 0.15, [y1 - inset]
+    elif rail == "top":
+        low, high, rows = y0 + width + 0.15, rail_edge - 0.2, [y0 + inset]
     else:
-        low, high, row = y0 + width + 0.15, rail_edge - 0.2, y0 + inset
-    _contact_row(draw, rules, x0 + width + 0.15, x1 - width - 0.15, row)
+        low, high, rows = y0 + width + 0.15, y1 - width - 0.15, [y0 + inset, y1 - inset]
+    for row in rows:
+        _contact_row(draw, rules, x0 + width + 0.15, x1 - width - 0.15, row)
     _contact_column(draw, rules, x0 + inset, low, high)
     _contact_column(draw, rules, x1 - inset, low, high)

@@ -41,7 +41,7 @@ def test_pairs_share_centroids(placed):
 
 def test_input_fingers_on_whole_pitches(placed):
     built, result, _ = placed
-    strip = [(finger, x) for band, _, finger, x in result.fingers if band == "input"]
+    strip = [(finger, x) for band, segment, finger, x in result.fingers if segment == "input"]
     active = [(finger, x) for finger, x in strip if not finger.dummy]
     pitch = 0.38 + active[0][0].l
     for finger, x in active:
@@ -51,7 +51,8 @@ def test_input_fingers_on_whole_pitches(placed):
 def test_input_drains_balanced(placed):
     built, _, _ = placed
     columns, overlaps = [], []
-    for segment in built.bands[0].segments:
+    for segment in [segment for band in built.bands if band.name in ("input", "balance") for segment in band.segments
+                    if segment.name.startswith("input")]:
         columns += [segment.fingers[0].left] + [finger.right for finger in segment.fingers]
         overlaps += [finger.d for finger in segment.fingers if finger.dummy]
     assert columns.count("x") == columns.count("y")
@@ -64,3 +65,12 @@ def test_ports_and_inner_nets_labelled(placed):
     texts = {label.text for label in top.labels}
     assert set(PORTS) <= texts
     assert set(LABELLED) <= texts
+
+
+def test_metal_is_mirror_symmetric(placed):
+    _, result, gds = placed
+    top = gdstk.read_gds(str(gds)).top_level()[0].copy("flat").flatten()
+    for layer in (8, 10, 30):
+        shapes = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == (layer, 0)]
+        images = [polygon.copy().mirror((result.axis, 0), (result.axis, 1)) for polygon in shapes]
+        assert not gdstk.boolean(shapes, images, "xor", precision=1e-4), layer

@@ -32,7 +32,7 @@ def test_one_instance_per_finger(built, instances):
 
 
 def test_input_strip_has_end_dummies(built):
-    fingers = built.bands[0].segments[0].fingers
+    fingers = next(segment for band in built.bands for segment in band.segments if segment.name == "input").fingers
     assert [f.position for f in fingers if f.dummy] == [-1, 8]
     assert fingers[0].dummy and fingers[-1].dummy
     assert not any(f.dummy for f in fingers[1:-1])
