@@ -34,7 +34,7 @@ Findings of the first review
      - A dummy with its gate on VSS and a drain on x is not dropped by LVS, so a schematic without dummies fails LVS.
      - medium
      - Dummies are devices in the schematic; the netlist step takes the patterns and dummy counts; the drains of the input strip are balanced.
-     - tests/test_netlist.py::test_one_instance_per_dummy, LVS in every signoff run, and tests/test_layout.py::test_input_drains_balanced.
+     - tests/test_netlist.py::test_one_instance_per_dummy, LVS in every signoff run, and tests/test_layout.py::test_input_drains_balanced. The wiring of x and y is balanced by a mirror-symmetric layout (tests/test_layout.py::test_metal_is_mirror_symmetric); the extracted netlist gave −1.48 mV of systematic offset in doc/review/offset_extracted.sp.
    * - O5
      - The finger map could not be matched to signoff's netlist, because internal nets were unlabelled and were given generated names.
      - medium
@@ -49,7 +49,7 @@ Findings of the first review
      - With one EN edge on tail and switches, the switches reclosed while the channel was formed; kickback at ff_hot read 22.8 to 26.5 mV, and the reference instant was ambiguous.
      - high
      - Local non-overlapping phases, the kickback reference just before EN reaches 10 %, a fixed EN driver in the bench.
-     - The phases are in the circuit (pt and ps, doc/amplifier.md); doc/review/case0_sanity.sp measured 94 ps and 72 ps of non-overlap at tt. The kickback row at every corner is a later step (sa_cache_bank:spec:kickback).
+     - The phases are in the circuit (pt and ps, doc/amplifier.md); doc/review/case0_sanity.sp measured 82 ps and 74 ps of non-overlap at tt. The kickback row at every corner is a later step (sa_cache_bank:spec:kickback).
    * - L3
      - Planted faults might pass: a pattern check that refuses AAAABBBB crashes instead of catching, a centroid flag in the spec can be switched off, and a stale finger map survives in the fault copy.
      - high
@@ -79,7 +79,7 @@ Findings of the first review
      - No point of 113 sizings met 250 ps at ss_cold.
      - high
      - The study maps the trade-off and records three attempts for a row it cannot close.
-     - Later step: the sizing study and the resolution row (sa_cache_bank:spec:resolution_time). The first sizing takes 441 ps at tt on the schematic (doc/review/case0_sanity.sp).
+     - Later step: the sizing study and the resolution row (sa_cache_bank:spec:resolution_time). The first sizing takes 420 ps at tt on the schematic (doc/review/case0_sanity.sp) and 1362 ps after extraction (doc/review/resolution_extracted.sp).
    * - B4
      - The kickback basis was taken from the precharge level, while the bench measured from the EN edge, after 3.8 mV of switch feedthrough.
      - medium
@@ -107,17 +107,17 @@ Cases of the second review
      - A bitline still falling when EN rises reaches the latch only through the switch, so the hold nodes differ by less than the bitlines, and every bench with settled inputs hides it.
      - not built yet
      - The decide bench adds a falling bitline driven by a stated cell current that reaches 50 mV as EN crosses VDD/2, at every corner.
-     - doc/review/case1_ramp.sp at tt: 50.6 mV on the bitlines gave 32.2 mV on the hold nodes when the switches opened, and the decision was correct in 461 ps. Pending as lilcent:review:bitline_ramp.
+     - doc/review/case1_ramp.sp at tt: 51.2 mV on the bitlines gave 33.3 mV on the hold nodes when the switches opened, and the decision was correct in 438 ps. Pending as lilcent:review:bitline_ramp.
    * - R2
      - The kickback window closes 200 ps after EN falls, but the switches close later by a delay that nothing limits, so charge shared back after the window is never counted.
      - not built yet
      - Kickback is measured until just before the next EN rise with the bitlines floating; the switches close only after X and Y have recharged.
-     - doc/review/case2_kickback.sp: 6.4 mV at tt and 6.7 mV at ff_hot in both windows; the switches close 161 ps after EN falls at tt, with X and Y at 0.57 to 0.60 V. Pending as lilcent:review:kickback_window.
+     - doc/review/case2_kickback.sp: 6.4 mV at tt and 6.7 mV at ff_hot in both windows; the switches close 149 ps after EN falls at tt, with X and Y at 0.63 to 0.68 V. Pending as lilcent:review:kickback_window.
    * - R3
      - Nothing checks that the losing output stays low; a high inverter threshold can pulse the loser before the latch restores it.
      - not built yet
      - The decide bench records the losing output's peak over the whole evaluation and fails above 10 % of VDD, with one input just beyond the offset limit.
-     - doc/review/case3_loser.sp at tt: 12 mV at a 50 mV input and 47 mV at 10 mV. Pending as lilcent:review:loser_peak.
+     - doc/review/case3_loser.sp at tt: 12 mV at a 50 mV input and 48 mV at 10 mV. Pending as lilcent:review:loser_peak.
    * - R4
      - A tail that stops after the decision leaves the latch held by charge, which leakage can upset while EN stays high.
      - already handled

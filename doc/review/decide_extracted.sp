@@ -1,4 +1,4 @@
-* extracted netlist: settled inputs, both polarities, phase timing
+* extracted netlist: settled inputs, both polarities, phase timing, 1 ns window
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include ../../build/signoff/sa_cache_bank/netlists/sa_cache_bank.spice
 .param vdd=1.2 vid=0.05 cbl=64f cload=10f

@@ -16,7 +16,7 @@ While EN is low, the switches are closed, the hold nodes follow the bitlines, an
 
 ## Devices
 
-Every device is an sg13_lv_nmos or sg13_lv_pmos. Widths are per finger, as in specs/cache_bank.sizes.yaml, which holds a first sizing taken from the planning's hand sizing.
+Every device is an sg13_lv_nmos or sg13_lv_pmos. Widths are per finger, as in specs/cache_bank.sizes.yaml, which holds a first sizing. The latch, precharge, switch and hold sizes come from the planning's hand sizing, and the phase generator was widened to drive its drawn wiring (doc/layout/first_layout.md).
 
 | Devices | Function | Gate | Drain, source | Finger W/L (um) | Fingers each |
 |---|---|---|---|---|---|
@@ -29,15 +29,15 @@ Every device is an sg13_lv_nmos or sg13_lv_pmos. Widths are per finger, as in sp
 | M12, M13 | input switches | ps | BL, BLB; hbl, hblb | 0.25/0.13 | 2 |
 | M14, M15 | hold capacitors | hbl, hblb | VSS | 1.0/1.0 | 2 |
 | M16 to M19 | output inverters (Q = not ox, QB = not oy) | ox, oy | Q, QB | 0.25/0.13 NMOS, 0.5/0.13 PMOS | 2 |
-| M20 to M23 | two delay inverters, EN to ed | EN, enb | enb, ed | 0.3 NMOS, 0.6 PMOS | 1 |
-| M24 to M27 | NAND of EN and ed | EN, ed | nt | 0.6 | 1 |
-| M28, M29 | tail phase driver, pt = not nt | nt | pt | 1.0 NMOS, 1.0 PMOS | 1, 2 |
-| M30 to M33 | NOR of EN and ed | EN, ed | ns | 0.3 NMOS, 0.6 PMOS | 1 |
-| M34, M35 | switch phase driver, ps = not ns | ns | ps | 0.5 NMOS, 1.0 PMOS | 1 |
+| M20 to M23 | two delay inverters, EN to ed | EN, enb | enb, ed | 0.5 NMOS, 1.0 PMOS | 2 |
+| M24 to M27 | NAND of EN and ed | EN, ed | nt | 1.0 | 2 |
+| M28, M29 | tail phase driver, pt = not nt | nt | pt | 1.0 NMOS, 2.0 PMOS | 2 |
+| M30 to M33 | NOR of EN and ed | EN, ed | ns | 0.5 NMOS, 1.0 PMOS | 2 |
+| M34, M35 | switch phase driver, ps = not ns | ns | ps | 0.5 NMOS, 1.0 PMOS | 2 |
 
 The tail phase pt is EN and ed, and the switch phase ps is EN or ed. The switches (PMOS, gate ps) therefore open two gate delays before the tail turns on, and close two gate delays after it turns off. The dummies of each matched pair are listed in the netlist as devices with their gate and outer diffusion on the rail. Each finger carries the junction areas of its drawn diffusions, in the kit's terms (an end diffusion 0.34 um long, a shared one 0.38 um long and split between its two fingers).
 
-Both ends of the ABBAABBA input strip are drains of M1, so its two dummies load x alone. Two more dummies, which share one diffusion on y, load y in the same way (Dinput_balance_1 and Dinput_balance_2). Moving one end dummy's load to y in a copy of the netlist took the schematic's systematic offset from 46.5 mV to 0 mV, and the balance strip gives −0.001 mV (`ngspice -b offset_tt.sp` in doc/review, 2026-12-25).
+Both ends of the ABBAABBA input strip are drains of M1, so its two dummies load x alone. Two more dummies, which share one diffusion on y, load y in the same way (Dinput_balance_1 and Dinput_balance_2). On the first netlist, which gave every finger the kit's default junctions and had no balance strip, the dummies on x put the schematic's systematic offset at 46.5 mV (the same search as offset_tt.sp, run on that netlist on 2026-12-25). With the balance strip and the drawn junctions, offset_tt.sp gives −0.001 mV.
 
 ## Rules that the benches must keep
 
@@ -54,16 +54,16 @@ The runs below were made on cells/sa_cache_bank.spice with the decks in doc/revi
 
 | Run | Deck | Result |
 |---|---|---|
-| Resolution at tt, 50 mV settled, both polarities | case0_sanity.sp | 441 ps from EN to 90 % of the winning output; pt rises 159 ps after EN, ps 65 ps after EN |
-| Phase non-overlap at tt | case0_sanity.sp | 94 ps on the rising edge, 72 ps on the falling edge |
-| Bitline discharged by 16 uA (0.19 mV/ps with the switch load) and by 20.6 uA | case1_ramp.sp | hold-node difference when the switches open: 32.2 mV and 41.3 mV; both decide correctly, in 461 ps and 449 ps |
-| Kickback at tt and ff_hot, two cycles of opposite inputs, bitlines floating | case2_kickback.sp, case2_kickback_ffhot.sp | largest excursion 6.4 mV (tt) and 6.7 mV (ff_hot), the same in the window that ends 200 ps after EN falls and in the one that ends at the next cycle; the switches close 161 ps (tt) and 133 ps (ff_hot) after EN falls, when X and Y are still at 0.57 to 0.60 V |
-| Losing output peak at tt | case3_loser.sp | 12 mV at a 50 mV input, 47 mV at 10 mV |
-| EN held high for 10 us at ff_hot | case4_stopped_tail.sp | the decision holds: Q at 1.19999 V and QB at 52 uV at the end; resolution 372 ps |
+| Resolution at tt, 50 mV settled, both polarities | case0_sanity.sp | 420 ps from EN to 90 % of the winning output; pt rises 144 ps after EN, ps 62 ps after EN |
+| Phase non-overlap at tt | case0_sanity.sp | 82 ps on the rising edge, 74 ps on the falling edge |
+| Bitline discharged by 16 uA (0.19 mV/ps with the switch load) and by 19.9 uA | case1_ramp.sp | hold-node difference when the switches open: 33.3 mV and 41.2 mV, against 51.2 mV and 63.8 mV on the bitlines; both decide correctly, in 438 ps and 428 ps |
+| Kickback at tt and ff_hot, two cycles of opposite inputs, bitlines floating | case2_kickback.sp, case2_kickback_ffhot.sp | largest excursion 6.4 mV (tt) and 6.7 mV (ff_hot), the same in the window that ends 200 ps after EN falls and in the one that ends at the next cycle; the switches close 149 ps (tt) and 124 ps (ff_hot) after EN falls, when X and Y are still at 0.63 to 0.69 V |
+| Losing output peak at tt | case3_loser.sp | 12 mV at a 50 mV input, 48 mV at 10 mV |
+| EN held high for 10 us at ff_hot | case4_stopped_tail.sp | the decision holds: Q at 1.19999 V and QB at 52 uV at the end; resolution 354 ps |
 | Systematic offset at tt and ff_hot | offset_tt.sp, offset_ffhot.sp | −0.001 mV at both |
 
-The resolution row (250 ps) is missed at tt by the first sizing, and 159 ps of the delay is spent before the tail turns on. That is a matter for the sizing study and for the phase generator.
+The resolution row (250 ps) is missed at tt by the first sizing, and 144 ps of the delay is spent before the tail turns on. That is a matter for the sizing study and for the phase generator.
 
 ## Review runs on the extracted netlist
 
-The same offset search on the netlist that `signoff run signoff/sa_cache_bank.toml` extracted from the first layout (offset_extracted.sp) ran to the +100 mV end of its window, so the systematic offset after extraction is beyond 100 mV. With every wiring capacitor of x, y, ox, oy, hbl, hblb, BL, BLB, Q and QB replaced by the mean of itself and its mirror image (symmetrize.py, then offset_mirrored.sp), the offset is −0.013 mV. The offset therefore comes from the unequal wiring capacitance of the two sides and not from the devices. In that extraction x carries 15.7 fF of wiring and y 14.0 fF, and x couples 2.6 fF to oy where y couples 0.6 fF to ox. The layout needs a floorplan that is mirror symmetric about its vertical axis, and the systematic-offset row stays on signoff/pending until it has one.
+The layout is mirror symmetric, so that the wiring of the two sides is equal. On the netlist that signoff extracted from it, the same offset search gives −1.48 mV at tt, and the resolution at tt takes 1362 ps, because the drawn wiring adds 20 to 27 fF to every latch node. The runs and their decks are listed in doc/layout/first_layout.md, section Measured after extraction.

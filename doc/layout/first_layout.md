@@ -1,6 +1,6 @@
 # First layout of sa_cache_bank
 
-The first layout is built from the first sizing in specs/cache_bank.sizes.yaml by `lilcent build specs/cache_bank.yaml`. It is 22.74 µm wide and 30.62 µm tall, 696.3 µm² as measured by `signoff run signoff/sa_cache_bank.toml` on 2026-12-25, against the specification's 150 µm². DRC and LVS are clean in that run, and the area row stands on signoff/pending.
+The first layout is built from the first sizing in specs/cache_bank.sizes.yaml by `lilcent build specs/cache_bank.yaml`. It is 24.40 µm wide and 54.90 µm tall, 1339.6 µm² as measured by `signoff run signoff/sa_cache_bank.toml` on 2026-12-25, against the specification's 150 µm². DRC and LVS are clean in that run, and the area row stands on signoff/pending.
 
 ![layout](sa_cache_bank.png)
 
@@ -8,30 +8,44 @@ The picture is drawn by `make png` (KLayout, scripts/layout_png.py).
 
 ## Floorplan
 
-The block is built from five bands of transistors stacked from bottom to top. Every finger is a separate ng = 1 instance of the kit's nmos or pmos PCell. The NMOS bands sit above a VSS rail, and the PMOS bands below a VDD rail inside one NWell.
+The layout is mirror symmetric about a vertical axis through the middle of the block. Every matched pair is drawn so that its A device on one side of the axis faces its B device on the other, and the routing of each side is the mirror image of the other with the two nets of every pair exchanged. The nets x and y, ox and oy, hbl and hblb, BL and BLB, and Q and QB therefore carry the same wiring and see the same neighbours. Every finger is a separate ng = 1 instance of the kit's nmos or pmos PCell.
 
-| Band | Contents |
-|---|---|
-| input | the input pair M1/M2 in one strip and the balance strip beside it, inside the p+ guard ring |
-| n1 | first rows of the latch NMOS, hold capacitor and output inverter NMOS quads; tail M7; the two phase drivers' NMOS |
-| n2 | second rows of the same quads; the delay inverters, NAND and NOR NMOS |
-| p1 | first rows of the latch PMOS, both precharge pairs, the input switches and the output inverter PMOS; the phase drivers' PMOS; the NOR PMOS |
-| p2 | second rows of the same quads; the delay inverters and NAND PMOS |
+The block is a stack of bands, from bottom to top.
 
-Every matched pair other than the input pair is a cross-coupled quad (AB in one band, BA in the band above, at the same x), with one dummy at each end of each row. Both devices of a quad therefore share their centroid in x and in y. A pair whose devices have no common net (the latch NMOS and the input switches) has a diffusion break between its two fingers, one position wide, and the drain of each finger faces its dummy. A pair with a common source shares that diffusion.
+| Band | Contents | Drawn as |
+|---|---|---|
+| balance | the balance strip of the input pair | centred on the axis |
+| input | the ABBAABBA strip of M1 and M2, and one tail finger (M7) on each side of it | centred on the axis |
+| n1, n2 | the latch NMOS (M3, M4) across the axis, and the output inverter NMOS and hold capacitor halves beside it | mirrored quads |
+| straps | Metal2 straps that join the two halves of ox, oy, Q, QB, BL and BLB, between VSS shields | mirrored |
+| p1, p2 | the input switches (M12, M13) across the axis, and the latch PMOS with the output inverter PMOS, and the two precharge pairs, beside them | mirrored quads |
+| pgen, ngen | the phase generator, with one finger of every gate on each side of the axis | mirrored |
 
-Each band has a routing channel below it for the source and drain nets and one above it for the gate nets. Metal1 rises from each diffusion column and each gate contact to a Metal2 track in its channel. A dummy's gate is tied over its own outer diffusion in Metal1. Nets that leave a channel run on a Metal3 column, one column per net. The two nets of a matched pair (x and y, ox and oy, hbl and hblb, BL and BLB, Q and QB) take adjacent columns with an empty column on each side, and tracks of equal span on adjacent rows. BL, BLB and EN enter on Metal2 at the bottom edge, Q and QB leave on Metal2 at the top, and VDD and VSS are the Metal1 rails. The internal nets hbl, hblb, x, y, tail, ox and oy are labelled on their Metal2 tracks.
+The balance and input bands sit inside a closed p+ guard ring whose bottom side is the VSS rail. The PMOS bands sit in one NWell inside a closed n+ ring, whose top side is a VDD rail, and the NMOS generator band sits above the well, below a second VSS rail at the top edge.
+
+Each pair other than the input pair is a cross-coupled quad. In band n1, M3 is left of the axis and M4 right of it, and in band n2 the two are exchanged at the same x. Pairs placed beside the axis are split in the same way: M16 sits left in n1 and right in n2, and M17 the reverse. Every device's two fingers therefore have their centroid on the axis and halfway between the two bands. Each strip has a dummy at each end. A pair whose devices have no common net (the latch NMOS and the input switches) has a diffusion break on the axis, with each drain facing its dummy.
+
+Each band has a channel below it for source and drain nets and one above it for gate nets. Metal1 rises from each diffusion column and gate contact to a Metal2 track in its channel, and Metal3 columns join the channels. A net of a pair has one column on each side of the axis, and each column's image is the partner's other column. The A sides of the pairs keep one slot between their two columns, because two nets of a pair side by side would slow the latch by twice their coupling. A net that maps onto itself (pt, ps, tail and the generator's nets) has its two halves joined once across the axis. EN runs on the axis itself. A dummy's gate is tied in Metal1 over the outer diffusion of its strip.
 
 ## Input strip
 
-The input pair is placed as ABBAABBA with one dummy at each end, at a gate pitch of 0.63 µm (L = 0.25 µm). Neighbouring fingers share a diffusion, so the strip reads x, tail, y, tail, x, tail, y, tail, x from left to right, and the dummies' outer diffusions and gates are on VSS. Both ends of the strip are therefore drains of M1: x has three diffusions, y has two, and the two dummies load x alone. A second strip of two dummies that share one diffusion on y is placed beside it, inside the same ring, so that y carries the same junction and the same dummy gate overlap as x. The netlist lists these as Dinput_balance_1 and Dinput_balance_2.
+The input pair is placed as ABBAABBA with one dummy at each end, at a gate pitch of 0.63 µm (L = 0.25 µm). Neighbouring fingers share a diffusion, so the strip reads x, tail, y, tail, x, tail, y, tail, x from left to right, and the dummies' outer diffusions and gates are on VSS. Both ends of the strip are drains of M1, so x has three diffusions, y has two, and the two dummies load x alone. The balance strip, two dummies sharing one diffusion on y, carries the same junction and the same dummy gate overlap on y. The strip maps onto itself under the mirror, not onto its partner, so x and y are routed there as whole tracks of equal span between two VSS shields, and the balance band carries an x track beside its y track.
 
-The guard ring is a closed ring of Activ, pSD, contacts and Metal1 around the strip and its two channels, whose bottom side is the VSS rail. The Metal2 tracks leave the ring over its Metal1.
+## Measured after extraction
+
+The review decks in doc/review were run on the netlist that this signoff run extracted (`cd doc/review && ngspice -b DECK`, 2026-12-25).
+
+| Run | Deck | Result |
+|---|---|---|
+| Systematic offset at tt | offset_extracted.sp | −1.48 mV |
+| Same, with the wiring capacitance made exactly mirror symmetric | symmetrize.py, offset_mirrored.sp | −0.001 mV |
+| Resolution at tt, 50 mV, EN held high for 4 ns | resolution_extracted.sp | 1362 ps (Q) and 1372 ps (QB) |
+| Tail phase at tt | resolution_extracted.sp | pt crosses 0.6 V 332 ps after EN |
+
+The residual −1.48 mV comes from the input strip, where x and y are routed as two different self-symmetric nets. A first layout that was not mirror symmetric gave an offset beyond the +100 mV end of the search window, because x coupled 2.6 fF to oy where y coupled 0.6 fF to ox.
+
+The wiring is heavy: ox and oy carry 27.2 fF each, x and y 25.5 fF, hbl and hblb 20.5 fF, pt 27.2 fF and ps 26.6 fF, against a few femtofarads of device capacitance on the schematic. The resolution time is therefore more than three times the schematic's 420 ps. The latch core spans four bands and a strap band, about 25 µm from n1 to p2, and every net has its own track in each channel and its own pair of columns.
 
 ## Where the area goes
 
-The block holds 95 fingers, of which 36 are dummies. The dummies hold 5.8 µm² of gate area against 7.9 µm² in the active devices, and the four hold-capacitor dummies (1 µm by 1 µm each) take most of it. The channels take about two thirds of each band's height, because every net has its own track in each channel it reaches and its own Metal3 column. The sizing study decides the device count and sizes, and the floorplan must be compacted with it. The area row stays on signoff/pending with its figure until then.
-
-## Matching after extraction
-
-Equal spans and adjacent columns do not make the two sides equal. In the extraction of this layout, x carries 15.7 fF of wiring and y 14.0 fF, and x couples 2.6 fF to oy where y couples 0.6 fF to ox. An offset search on that netlist ran past +100 mV, while the same netlist with its wiring capacitance made mirror symmetric gave −0.013 mV (doc/amplifier.md, section Review runs on the extracted netlist). The next floorplan must be mirror symmetric about a vertical axis. The AB/BA quads already are, with A and B exchanged, so a floorplan that centres them on one axis and routes each net's left half as the mirror image of its partner's right half can give equal wiring on both sides.
+The block holds 118 fingers, of which 44 are dummies. The dummies hold 9.9 µm² of gate area against 10.3 µm² in the active devices, and the eight hold-capacitor dummies (1 µm by 1 µm each) take most of it. The channels take about two thirds of each band's height. The sizing study decides the device count and sizes, and the floorplan must be compacted with it. The area, resolution and energy rows stay on signoff/pending until then.
