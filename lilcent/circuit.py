@@ -215,11 +215,6 @@ def build(spec):
         for device in members:
             devices[device.name] = device
 
-    def single(name):
-        members = singles[name]
-        fingers = [device for device in members for _ in range(sizes[name].fingers)]
-        return strip(name, fingers, sizes)
-
     swap_devices, swap_nets = {}, {}
     for pair in pair_list:
         swap_devices[pair.a.name], swap_devices[pair.b.name] = pair.b.name, pair.a.name

@@ -302,7 +302,7 @@ def place(circuit, devices_path, tech, output):
             channels.setdefault(pin.net, set()).add((index, pin.channel))
     mirror_nets = {pin.net for band, pins in zip(circuit.bands, band_pins) if band.layout == "mirror" for pin in pins}
     full_nets = {pin.net for band, pins in zip(circuit.bands, band_pins) if band.layout != "mirror" for pin in pins}
-    pairs = [(a, b) for a, b in matched_nets(circuit) if a in mirror_nets or b in mirror_nets]
+    pairs = [(a, b) for a, b in matched_nets(circuit) if a in channels or b in channels]
     step = rules.column_pitch
     half_width = max(abs(origin + position * shape.pitch + offset)
                      for entries in band_segments for segment, shape, origin in entries
@@ -318,10 +318,6 @@ def place(circuit, devices_path, tech, output):
                 continue
             low, high = reach.get(pin.net, (x, x))
             reach[pin.net] = (min(low, x), max(high, x))
-
-    def cost(net, slot):
-        low, high = reach.get(net, (slot, slot))
-        return max(0.0, low - slot, slot - high)
 
     # every column has its image beyond the axis, so a column next to any other is matched by
     # the partner's image next to that column's image. A pair's two columns keep one slot
@@ -341,8 +337,8 @@ def place(circuit, devices_path, tech, output):
                 return found
             slots.append(snap(slots[-1] - step))
 
-    singles = [net for net in mirror_nets if image(net) == net and net != "EN" and
-               (len(channels[net]) > 1 or net in PORTS or net in full_nets)]
+    singles = [net for net in sorted(channels) if image(net) == net and net != "EN" and
+               (len(channels[net]) > 1 or net in PORTS or (net in full_nets and net in mirror_nets))]
     groups = [((a, 0), (b, 2)) for a, b in pairs] + [((net, 0),) for net in singles]
     groups.sort(key=lambda group: (-max(len(channels[net]) for net, _ in group), group))
     for group in groups:
@@ -352,25 +348,11 @@ def place(circuit, devices_path, tech, output):
         for net, offset in group:
             left_of[net] = snap(slot - offset * step)
             taken.add(left_of[net])
-    reserved = set()
     columns = {}
     for net, slot in left_of.items():
         columns.setdefault(net, []).append(slot)
         columns.setdefault(image(net), []).append(snap(-slot))
     columns["EN"] = [0.0]
-    for net in sorted(full_nets - mirror_nets - set(columns)):
-        if len(channels[net]) < 2:
-            continue
-        used = taken | {snap(-s) for s in taken} | reserved | {snap(-s) for s in reserved}
-        candidates = [s for s in slots + [snap(-s) for s in slots] if s not in used]
-        if not candidates:
-            extend()
-            candidates = [slots[-1]]
-        pin_x = [pin.x for pins in band_pins for pin in pins if pin.net == net]
-        centre = sum(pin_x) / len(pin_x)
-        slot = min(candidates, key=lambda s: (abs(s - centre), s))
-        columns[net] = [slot]
-        taken.add(slot)
     placed.columns = columns
 
     # a net that maps onto itself needs its two halves joined once: by a whole-band track, by
