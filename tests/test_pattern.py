@@ -45,3 +45,9 @@ def test_dummies_not_whole(dummies):
 def test_empty_pattern(text):
     with pytest.raises(PatternError, match="must be a string"):
         Pattern.parse(text, 1)
+
+
+@pytest.mark.parametrize("text, counts", [("ABBAABA", "A 4 fingers and B 3"), ("ABBABBA", "A 3 fingers and B 4")])
+def test_unequal_counts_either_way(text, counts):
+    with pytest.raises(PatternError, match=counts):
+        Pattern.parse(text, 1)

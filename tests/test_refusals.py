@@ -14,6 +14,9 @@ CASES = Path(__file__).parent / "cases"
     ("zero_dummies", "at least one dummy"),
     ("nokit", "unknown kit 'nokit'"),
     ("finger_mismatch", "places 2 fingers per device, but the sizes give 4"),
+    ("plain_inputs", "only isolated inputs are laid out so far"),
+    ("missing_sizes", "missing.sizes.yaml not found"),
+    ("no_such_spec", "no_such_spec.yaml: no such file"),
 ])
 def test_bad_spec_is_refused(case, message, tmp_path, capsys):
     build_dir = tmp_path / "build"
