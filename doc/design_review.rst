@@ -110,9 +110,9 @@ Cases of the second review
      - doc/review/case1_ramp.sp at tt: 51.2 mV on the bitlines gave 33.3 mV on the hold nodes when the switches opened, and the decision was correct in 438 ps. Pending as lilcent:review:bitline_ramp.
    * - R2
      - The kickback window closes 200 ps after EN falls, but the switches close later by a delay that nothing limits, so charge shared back after the window is never counted.
-     - not built yet
+     - still open (and listed)
      - Kickback is measured until just before the next EN rise with the bitlines floating; the switches close only after X and Y have recharged.
-     - doc/review/case2_kickback.sp: 6.4 mV at tt and 6.7 mV at ff_hot in both windows; the switches close 149 ps after EN falls at tt, with X and Y at 0.63 to 0.68 V. Pending as lilcent:review:kickback_window.
+     - doc/review/case2_kickback.sp: 6.4 mV at tt and 6.7 mV at ff_hot in both windows; the switches close 149 ps after EN falls at tt, with X and Y at 0.63 to 0.68 V, so the rule on the switches is not met yet. Pending as lilcent:review:kickback_window.
    * - R3
      - Nothing checks that the losing output stays low; a high inverter threshold can pulse the loser before the latch restores it.
      - not built yet
