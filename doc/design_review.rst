@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by three readers who looked for faults in ordinary operation, at limits and mode changes, and against the budgets. A second review of the plan added four cases (R1 to R4), which were then run on the first schematic. Each row names the test or run that covers the finding. Where that test belongs to a later step, the row says so, and the item stands on signoff/pending.
+The first table holds the findings of "Design review of the plan", which looked for faults in ordinary operation, at limits and mode changes, and against the budgets. The second holds four cases of a second review of the plan (R1 to R4), each run on the first schematic. Each row names the test or run that covers the finding. Where that test belongs to a later step, the row says so, and the item stands on signoff/pending.
 
 Findings of the first review
 ----------------------------

@@ -64,14 +64,14 @@ class Band:
 
     A mirror band is mirror symmetric about the block's axis with the two sides of every
     matched pair exchanged, and is routed as its left half and that half's mirror image.
-    A symmetric band is placed the same way with the nets kept, and is routed whole; a
-    packed band is placed from the left.
+    A symmetric band is placed the same way with the nets kept, and is routed whole. A
+    straps band holds no devices, only the straps that join the halves of a pair's nets.
     """
     name: str
     kind: str
     segments: list = field(default_factory=list)
     ring: bool = False
-    layout: str = "packed"
+    layout: str = "symmetric"
 
 
 @dataclass

@@ -1,3 +1,4 @@
+import datetime
 import math
 from dataclasses import dataclass, field
 
@@ -209,13 +210,7 @@ def place(circuit, devices_path, tech, output):
     band_segments = []
     for band in circuit.bands:
         entries = []
-        if band.layout == "packed":
-            sizes = [extent(segment) for segment in band.segments]
-            cursor = -(sum(size[3] for size in sizes) + gap * (len(sizes) - 1)) / 2
-            for segment, (shape, low, high, width) in zip(band.segments, sizes):
-                entries.append((segment, shape, snap(cursor - low * shape.pitch)))
-                cursor += width + gap
-        elif band.layout in ("mirror", "symmetric"):
+        if band.layout != "straps":
             centre = [segment for segment in band.segments if segment.side == "centre"]
             left = [segment for segment in band.segments if segment.side == "left"]
             right = [segment for segment in band.segments if segment.side == "right"]
@@ -707,7 +702,8 @@ def place(circuit, devices_path, tech, output):
     library_out.add(top)
     output.parent.mkdir(parents=True, exist_ok=True)
     partial = output.with_suffix(".partial")
-    library_out.write_gds(str(partial))
+    # a fixed timestamp, so that the same sources give the same bytes
+    library_out.write_gds(str(partial), timestamp=datetime.datetime(1970, 1, 1))
     partial.replace(output)
     return placed
 
