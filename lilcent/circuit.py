@@ -81,7 +81,22 @@ class Circuit:
     pairs: list
     bands: list
     sizes: dict
-    swap: dict = field(default_factory=dict)
+
+    @property
+    def matched(self):
+        """Net pairs that a matched pair's two devices see at the same terminal, A side first."""
+        found = []
+        for pair in self.pairs:
+            for terminal in ("d", "g", "s"):
+                a, b = getattr(pair.a, terminal), getattr(pair.b, terminal)
+                if a != b and (a, b) not in found and (b, a) not in found:
+                    found.append((a, b))
+        return found
+
+    @property
+    def swap(self):
+        """Each net of a matched pair mapped to its partner."""
+        return {net: partner for a, b in self.matched for net, partner in ((a, b), (b, a))}
 
     def fingers(self):
         for band in self.bands:
@@ -176,15 +191,6 @@ def _drain(finger, devices):
     raise KeyError(finger.device)
 
 
-def _pair_rows(name, a, b, pattern, sizes):
-    rows = []
-    for index, row in enumerate(pattern.rows):
-        devices = [a if letter == "A" else b for letter in row]
-        suffix = f"_{index + 1}" if len(pattern.rows) > 1 else ""
-        rows.append(strip(f"{name}{suffix}", devices, sizes, pattern.dummies, pair=name))
-    return rows
-
-
 def build(spec):
     if spec.inputs != "isolated":
         raise SpecError(f"{spec.path}: only isolated inputs are laid out so far")
@@ -201,7 +207,7 @@ def build(spec):
         raise SpecError(f"{spec.path}: patterns for unknown pairs {', '.join(unknown)}")
     if "input" not in patterns:
         raise SpecError(f"{spec.path}: the input pair needs a pattern")
-    devices, pair_list, rows = {}, [], {}
+    devices, pair_list = {}, []
     for name, (a, b) in pairs.items():
         chosen = patterns.get(name, QUAD)
         size = sizes[name]
@@ -210,18 +216,14 @@ def build(spec):
                             f"but the sizes give {size.fingers}")
         devices[a.name], devices[b.name] = a, b
         pair_list.append(Pair(name, a, b, chosen))
-        rows[name] = _pair_rows(name, a, b, chosen, sizes)
     for name, members in singles.items():
         for device in members:
             devices[device.name] = device
 
-    swap_devices, swap_nets = {}, {}
+    swap_devices = {}
     for pair in pair_list:
         swap_devices[pair.a.name], swap_devices[pair.b.name] = pair.b.name, pair.a.name
-        for terminal in ("d", "g", "s"):
-            a, b = getattr(pair.a, terminal), getattr(pair.b, terminal)
-            if a != b:
-                swap_nets[a], swap_nets[b] = b, a
+    swap_nets = Circuit(spec.cell, devices, pair_list, [], sizes).swap
 
     def exchanged(segment, name):
         """The same segment with the two sides of every pair exchanged, in place."""
@@ -284,24 +286,25 @@ def build(spec):
     p_second = mirror_band("p2", "pmos", centre("switch_2", ["M13", "M12"], "switch"),
                            [exchanged(segment, segment.name.replace("_1", "_2")) for segment in p_left])
 
-    if len(rows["input"]) != 1:
+    # input strip centred on the axis, with one half of the tail on each side of it
+    if len(patterns["input"].rows) != 1:
         raise SpecError(f"{spec.path}: the input pair is placed on one strip; use a one-row pattern")
-    strip_row = rows["input"][0]
-    strip_row.side = "centre"
-    tail_left = strip("tail", [devices["M7"]] * (sizes["tail"].fingers // 2), sizes)
     if sizes["tail"].fingers % 2:
         raise SpecError(f"{spec.sizes_path}: the tail needs an even finger count, half on each side of the strip")
-    tail_left.fingers = [Finger(f.name, f.device, f.kind, f.w, f.l, f.g, f.right, f.left, f.position)
-                         if f.left == devices["M7"].d else f for f in tail_left.fingers]
-    input_band = Band("input", "nmos", [strip_row, tail_left, mirrored(tail_left, "tail_r", False)],
-                      ring=True, layout="symmetric")
+    a, b = pairs["input"]
+    strip_row = strip("input", [a if letter == "A" else b for letter in patterns["input"].rows[0]], sizes,
+                      patterns["input"].dummies, pair="input")
+    strip_row.side = "centre"
+    tail_right = strip("tail_r", [devices["M7"]] * (sizes["tail"].fingers // 2), sizes)
+    tail_right.side = "right"
+    tail_left = mirrored(tail_right, "tail", False)
+    tail_left.side = "left"
+    bands = [Band("input", "nmos", [strip_row, tail_left, tail_right], ring=True, layout="symmetric")]
 
     # both ends of an ABBAABBA strip are x, so its dummies load x alone; a strip of two dummies
     # sharing one y diffusion, centred below it, carries the same junction and overlap on y
-    a, b = pairs["input"]
     active = [finger for finger in strip_row.fingers if not finger.dummy]
     ends = {active[0].left, active[-1].right}
-    bands = [input_band]
     if ends == {a.d} or ends == {b.d}:
         other = b.d if ends == {a.d} else a.d
         size = sizes["input"]
@@ -310,9 +313,15 @@ def build(spec):
                    Finger("", "", size.type, size.w, size.l, rail, other, rail, 1, True)]
         bands.insert(0, Band("balance", "nmos", [Segment("input_balance", balance, side="centre")],
                              ring=True, layout="symmetric"))
-    elif len(ends) != 2 and strip_row.fingers[0].dummy:
-        raise SpecError(f"{spec.path}: the input pattern {patterns['input'].text} ends on the common net; "
-                        "its drains are left unbalanced")
+    diffusions, overlaps = [], []
+    for band in bands:
+        for segment in band.segments:
+            diffusions += [segment.fingers[0].left] + [finger.right for finger in segment.fingers]
+            overlaps += [finger.right if finger.left == finger.g else finger.left
+                         for finger in segment.fingers if finger.dummy]
+    if diffusions.count(a.d) != diffusions.count(b.d) or overlaps.count(a.d) != overlaps.count(b.d):
+        raise SpecError(f"{spec.path}: the input pattern {patterns['input'].text} leaves {a.d} and {b.d} "
+                        "with unequal diffusions or dummy loads")
 
     # the latch core sits in one stack, and the phase generator above it, so the latch nodes stay short
     bands += [n_first, n_second, Band("straps", "nmos", layout="straps"), p_first, p_second,
@@ -333,4 +342,4 @@ def build(spec):
                     counts[finger.device] = counts.get(finger.device, 0) + 1
                     finger.name = f"{finger.device}_{counts[finger.device]}"
                     finger.d, finger.s = devices[finger.device].d, devices[finger.device].s
-    return Circuit(spec.cell, devices, pair_list, bands, sizes, swap_nets)
+    return Circuit(spec.cell, devices, pair_list, bands, sizes)

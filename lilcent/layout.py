@@ -9,7 +9,6 @@ from .devices import variant_name
 
 GRID = 0.005
 BOTTOM_PORTS = ("BL", "BLB", "EN")
-TOP_PORTS = ("Q", "QB")
 
 
 class LayoutError(Exception):
@@ -128,10 +127,7 @@ class Rules:
         self.metal_space = rule("Mn_b")
         self.metal_end = rule("Mn_c1")
         self.m1_width = rule("M1_a")
-        self.m1_space = rule("M1_b")
         self.m1_end = rule("M1_c1")
-        self.poly_space = rule("Gat_b")
-        self.contact_to_activ = rule("Cnt_e")
         self.track_pitch = snap(math.ceil((self.metal_width + self.metal_space) / 0.02) * 0.02)
         self.column_pitch = 0.6
         self.half_track = snap(self.via / 2 + self.metal_end)
@@ -162,17 +158,6 @@ def _left_edge(intervals, separation, groups=()):
             rows[row + k] = x1
             result[key] = row + k
     return result, len(rows)
-
-
-def matched_nets(circuit):
-    """Net pairs that a matched pair's two devices see at the same terminal, A side first."""
-    found = []
-    for pair in circuit.pairs:
-        for terminal in ("d", "g", "s"):
-            a, b = getattr(pair.a, terminal), getattr(pair.b, terminal)
-            if a != b and {a, b} not in [set(f) for f in found]:
-                found.append((a, b))
-    return found
 
 
 def place(circuit, devices_path, tech, output):
@@ -297,7 +282,7 @@ def place(circuit, devices_path, tech, output):
             channels.setdefault(pin.net, set()).add((index, pin.channel))
     mirror_nets = {pin.net for band, pins in zip(circuit.bands, band_pins) if band.layout == "mirror" for pin in pins}
     full_nets = {pin.net for band, pins in zip(circuit.bands, band_pins) if band.layout != "mirror" for pin in pins}
-    pairs = [(a, b) for a, b in matched_nets(circuit) if a in channels or b in channels]
+    pairs = [(a, b) for a, b in circuit.matched if a in channels or b in channels]
     step = rules.column_pitch
     half_width = max(abs(origin + position * shape.pitch + offset)
                      for entries in band_segments for segment, shape, origin in entries
@@ -404,7 +389,7 @@ def place(circuit, devices_path, tech, output):
                 # a pair runs on adjacent rows between two rail shields, so both see the same neighbours
                 rail = "VSS" if band.kind == "nmos" else "VDD"
                 rail_reach = min((abs(x) for x in columns.get(rail, [])), default=None)
-                for a, b in matched_nets(circuit):
+                for a, b in circuit.matched:
                     # a net whose partner has no pin here still gets a twin track for the partner
                     if (a in extent_of) != (b in extent_of) and a in columns and b in columns:
                         present = a if a in extent_of else b
@@ -459,7 +444,7 @@ def place(circuit, devices_path, tech, output):
     ring_margin, ring_width = 0.35, 0.36
     rail_height = 0.8
     y = rail_height + 0.6
-    band_y, channel_edges = [], []
+    band_y = []
     nwell_start, nwell_end, ring_low, ring_high = None, None, None, None
     for index, band in enumerate(circuit.bands):
         top_of_activ, contact_y = band_tops[index]
@@ -479,7 +464,6 @@ def place(circuit, devices_path, tech, output):
             for track in straps:
                 track.y = snap(y + 0.3 + track.row * rules.track_pitch)
             band_y.append(y)
-            channel_edges.append((snap(y), snap(y + rows * rules.track_pitch)))
             y += rows * rules.track_pitch + 0.3
             continue
         tracks = band_tracks[index]
@@ -488,7 +472,6 @@ def place(circuit, devices_path, tech, output):
         first_top = contact_y + 0.35
         top_height = first_top + max(0, tracks["top"][2] - 1) * rules.track_pitch + rules.pad_y / 2
         band_y.append(origin)
-        channel_edges.append((snap(y), snap(origin + top_height)))
         y = origin + top_height + 0.45
         for track in tracks["bottom"][0]:
             track.y = snap(origin - 0.45 - tracks["bottom"][1][track.key] * rules.track_pitch)

@@ -36,3 +36,10 @@ def test_input_strip_has_end_dummies(built):
     assert [f.position for f in fingers if f.dummy] == [-1, 8]
     assert fingers[0].dummy and fingers[-1].dummy
     assert not any(f.dummy for f in fingers[1:-1])
+
+
+def test_side_by_side_strip_needs_no_balance():
+    built = circuit.build(spec.load(Path(__file__).parent / "cases" / "side_by_side.yaml"))
+    assert [band.name for band in built.bands][0] == "input"
+    fingers = next(segment for segment in built.bands[0].segments if segment.name == "input").fingers
+    assert [f.left for f in fingers if f.dummy] + [f.right for f in fingers if f.dummy] == ["VSS", "tail", "tail", "VSS"]
