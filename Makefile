@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 SPEC := specs/cache_bank.yaml
 CELL := sa_cache_bank
 
-.PHONY: setup build cells signoff test png clean
+.PHONY: setup build cells signoff test png review clean
 
 setup: $(VENV)/.installed
 
@@ -27,6 +27,11 @@ signoff: build
 test: build
 	$(BIN)/python -m pytest -q
 	signoff run signoff/$(CELL).toml
+
+# the decks find the kit through build/review, which the build writes
+review: build
+	@test -n "$(DECK)" || { echo "make review DECK=NAME runs doc/review/NAME.sp"; exit 2; }
+	cd build/review && ngspice -b ../../doc/review/$(DECK).sp
 
 png: build
 	klayout -zz -rd gds=build/gds/$(CELL).gds -rd out=doc/layout/$(CELL).png -r scripts/layout_png.py

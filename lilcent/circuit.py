@@ -193,27 +193,32 @@ def _drain(finger, devices):
 
 def build(spec):
     if spec.inputs != "isolated":
-        raise SpecError(f"{spec.path}: only isolated inputs are laid out so far")
+        raise SpecError(f"{spec.where('inputs')}: inputs: only isolated inputs are laid out so far")
     sizes = spec.sizes
     pairs, singles = _core(spec.inputs)
     needed = set(pairs) | set(singles)
     missing = sorted(needed - set(sizes))
     if missing:
         raise SpecError(f"{spec.sizes_path}: no size for {', '.join(missing)}")
+    extra = sorted(set(sizes) - needed)
+    if extra:
+        raise SpecError(f"{spec.where_size(extra[0])}: {extra[0]}: no device of the {spec.topology} "
+                        f"takes this size")
 
     patterns = dict(spec.patterns)
     unknown = sorted(set(patterns) - set(pairs))
     if unknown:
-        raise SpecError(f"{spec.path}: patterns for unknown pairs {', '.join(unknown)}")
+        raise SpecError(f"{spec.where('patterns.' + unknown[0])}: patterns: no matched pair is named {unknown[0]}; "
+                        f"the pairs are {', '.join(pairs)}")
     if "input" not in patterns:
-        raise SpecError(f"{spec.path}: the input pair needs a pattern")
+        raise SpecError(f"{spec.where('patterns')}: patterns: the input pair needs a pattern")
     devices, pair_list = {}, []
     for name, (a, b) in pairs.items():
         chosen = patterns.get(name, QUAD)
         size = sizes[name]
         if chosen.fingers != size.fingers:
-            raise SpecError(f"{spec.path}: pattern '{name}' {chosen.text} places {chosen.fingers} fingers per device, "
-                            f"but the sizes give {size.fingers}")
+            raise SpecError(f"{spec.where('patterns.' + name)}: pattern '{name}' {chosen.text} places "
+                            f"{chosen.fingers} fingers per device, but the sizes give {size.fingers}")
         devices[a.name], devices[b.name] = a, b
         pair_list.append(Pair(name, a, b, chosen))
     for name, members in singles.items():
@@ -257,7 +262,7 @@ def build(spec):
         for group in groups:
             count = sizes[group].fingers
             if count % 2:
-                raise SpecError(f"{spec.sizes_path}: '{group}' needs an even finger count, half on each side")
+                raise SpecError(f"{spec.where_size(group)}: {group} needs an even finger count, half on each side")
             members = [device for device in singles[group] for _ in range(count // 2)]
             left.append(strip(group, members, sizes))
         right = [mirrored(segment, f"{segment.name}_r", False) for segment in left]
@@ -269,9 +274,12 @@ def build(spec):
 
     for name in pairs:
         if name != "input" and patterns.get(name, QUAD).rows != QUAD.rows:
-            raise SpecError(f"{spec.path}: pair '{name}' is placed as a mirrored quad; its pattern must be AB/BA")
-    if any(sizes[name].fingers != 2 for name in pairs if name != "input"):
-        raise SpecError(f"{spec.sizes_path}: every pair but the input pair needs two fingers per device")
+            raise SpecError(f"{spec.where('patterns.' + name)}: pair '{name}' is placed as a mirrored quad, "
+                            "so its pattern must be AB/BA")
+    for name in pairs:
+        if name != "input" and sizes[name].fingers != 2:
+            raise SpecError(f"{spec.where_size(name)}: {name} needs two fingers per device, as every pair "
+                            "but the input pair does")
 
     # nmos: latch pair across the axis, inverter and hold halves beside it
     n_first = mirror_band("n1", "nmos", centre("latch_n_1", ["M3", "M4"], "latch_n"),
@@ -288,9 +296,10 @@ def build(spec):
 
     # input strip centred on the axis, with one half of the tail on each side of it
     if len(patterns["input"].rows) != 1:
-        raise SpecError(f"{spec.path}: the input pair is placed on one strip; use a one-row pattern")
+        raise SpecError(f"{spec.where('patterns.input')}: pattern 'input': the input pair is placed on one strip; "
+                        "use a one-row pattern")
     if sizes["tail"].fingers % 2:
-        raise SpecError(f"{spec.sizes_path}: the tail needs an even finger count, half on each side of the strip")
+        raise SpecError(f"{spec.where_size('tail')}: tail needs an even finger count, half on each side of the strip")
     a, b = pairs["input"]
     strip_row = strip("input", [a if letter == "A" else b for letter in patterns["input"].rows[0]], sizes,
                       patterns["input"].dummies, pair="input")
@@ -320,7 +329,7 @@ def build(spec):
             overlaps += [finger.right if finger.left == finger.g else finger.left
                          for finger in segment.fingers if finger.dummy]
     if diffusions.count(a.d) != diffusions.count(b.d) or overlaps.count(a.d) != overlaps.count(b.d):
-        raise SpecError(f"{spec.path}: the input pattern {patterns['input'].text} leaves {a.d} and {b.d} "
+        raise SpecError(f"{spec.where('patterns.input')}: pattern 'input' {patterns['input'].text} leaves {a.d} and {b.d} "
                         "with unequal diffusions or dummy loads")
 
     # the latch core sits in one stack, and the phase generator above it, so the latch nodes stay short

@@ -1,44 +1,71 @@
 import argparse
-import os
+import hashlib
 import sys
-import tempfile
 from pathlib import Path
 
 from . import circuit as circuit_module
-from . import devices, layout, netlist, spec, tech
+from . import devices, environment, layout, netlist, review, spec, stage, tech
 
-STEPS = ("netlist", "devices", "place")
+STEPS = ("netlist", "devices", "place", "review")
+PROGRAMS = {"devices": "klayout", "review": "ngspice"}
+ERRORS = (spec.SpecError, environment.SetupError, stage.FolderError, tech.TechError, devices.DevicesError,
+          layout.LayoutError, review.ReviewError)
 
 
-def _write(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with tempfile.NamedTemporaryFile("w", dir=path.parent, delete=False, suffix=".partial") as handle:
-        handle.write(text)
-    os.replace(handle.name, path)
+def outputs(cell, step):
+    """Files a step writes, relative to the build folder."""
+    if step == "netlist":
+        return [Path("views") / f"{cell}.spice"]
+    if step == "devices":
+        return [Path(cell) / "devices.gds"]
+    if step == "place":
+        return [Path("gds") / f"{cell}.gds"]
+    return [Path("review") / name for name in (".spiceinit", *(f"kit_{c}.inc" for c in review.CORNERS))]
+
+
+def provenance(path):
+    """A source named by its file name and digest, so the output does not depend on where the source lies."""
+    return f"{path.name} (sha256 {hashlib.sha256(path.read_bytes()).hexdigest()[:12]})"
+
+
+def prepare(spec_path, steps):
+    """Everything that can refuse the build before it writes: the spec, the circuit, the kit and the programs."""
+    use = spec.load(spec_path)
+    built = circuit_module.build(use)
+    kit_root = environment.kit_root(use.kit)
+    programs = {step: environment.program(PROGRAMS[step], step) for step in steps if step in PROGRAMS}
+    kit = tech.load(kit_root) if "place" in steps else None
+    return use, built, kit_root, kit, programs
 
 
 def build(spec_path, build_dir, steps=STEPS):
-    use = spec.load(spec_path)
-    circuit = circuit_module.build(use)
-    kit = tech.load(use.pdk_root)
+    use, built, kit_root, kit, programs = prepare(spec_path, steps)
     build_dir = Path(build_dir)
     cell = use.cell
-    sources = [str(spec_path), str(use.sizes_path)]
-    results = {}
-    if "netlist" in steps:
-        path = build_dir / "views" / f"{cell}.spice"
-        _write(path, netlist.text(circuit, sources))
-        results["netlist"] = path
-    devices_path = build_dir / cell / "devices.gds"
-    if "devices" in steps:
-        results["devices"] = devices.generate(devices.variants(circuit), devices_path, use.pdk_root)
-    if "place" in steps:
-        path = build_dir / "gds" / f"{cell}.gds"
-        placed = layout.place(circuit, devices_path, kit, path)
-        x0, y0, x1, y1 = placed.bbox
-        results["place"] = path
-        print(f"place: {cell} {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.1f} um2")
-    return results
+    targets = {step: outputs(cell, step) for step in steps}
+    stage.check(build_dir, [path for paths in targets.values() for path in paths])
+    devices_path = build_dir / outputs(cell, "devices")[0]
+    if "place" in steps and "devices" not in steps and not devices_path.is_file():
+        raise devices.DevicesError(f"{devices_path} is missing; run the devices step first")
+
+    with stage.staged(build_dir) as scratch:
+        if "netlist" in steps:
+            path = scratch / targets["netlist"][0]
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(netlist.text(built, [provenance(use.path), provenance(use.sizes_path)]))
+        if "devices" in steps:
+            devices_path = devices.generate(devices.variants(built), scratch / targets["devices"][0], kit_root)
+        if "place" in steps:
+            placed = layout.place(built, devices_path, kit, scratch / targets["place"][0])
+            x0, y0, x1, y1 = placed.bbox
+            print(f"place: {cell} {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.1f} um2")
+        if "review" in steps:
+            folder = scratch / "review"
+            folder.mkdir(parents=True, exist_ok=True)
+            for name, text in review.files(kit_root).items():
+                (folder / name).write_text(text)
+            review.probe(folder, programs["review"])
+    return {step: [build_dir / path for path in paths] for step, paths in targets.items()}
 
 
 def main(argv=None):
@@ -55,16 +82,17 @@ def main(argv=None):
     try:
         if args.command == "check":
             use = spec.load(args.spec)
-            circuit = circuit_module.build(use)
-            print(f"{use.cell}: {sum(1 for _ in circuit.fingers())} fingers, {len(circuit.pairs)} matched pairs")
+            built = circuit_module.build(use)
+            print(f"{use.cell}: {sum(1 for _ in built.fingers())} fingers, {len(built.pairs)} matched pairs")
             return 0
         steps = [step.strip() for step in args.only.split(",") if step.strip()]
         unknown = [step for step in steps if step not in STEPS]
-        if unknown:
-            parser.error(f"unknown steps {', '.join(unknown)}")
-        for step, path in build(args.spec, args.build_dir, steps).items():
-            print(f"{step}: {path}")
-    except (spec.SpecError, tech.TechError, devices.DevicesError, layout.LayoutError) as error:
+        if unknown or not steps:
+            parser.error(f"unknown steps {', '.join(unknown)}" if unknown else "--only names no step")
+        for step, paths in build(args.spec, args.build_dir, [step for step in STEPS if step in steps]).items():
+            for path in paths:
+                print(f"{step}: {path}")
+    except ERRORS as error:
         print(f"lilcent: {error}", file=sys.stderr)
         return 1
     return 0

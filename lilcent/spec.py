@@ -1,5 +1,5 @@
 import math
-import os
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,10 +13,60 @@ INPUTS = ("isolated", "plain")
 GRID_UM = 0.01
 MIN_FINGER_UM = 0.15
 MIN_LENGTH_UM = 0.13
+LENGTH_GRID_UM = 0.005
+
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+EXAMPLES = {"V": "1.2 V", "F": "64 fF"}
+QUANTITY = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnum]?)([A-Za-z]+)\s*$")
+
+# key: (unit, unit the tool works in, default); a default of None makes the key required
+QUANTITIES = {
+    "supply": ("V", 1.0, "1.2 V"),
+    "bitline": ("F", 1e-15, None),
+    "load": ("F", 1e-15, None),
+}
+CHOICES = {"kit": (KITS, KITS[0]), "topology": (TOPOLOGIES, TOPOLOGIES[0]), "inputs": (INPUTS, "isolated")}
+KEYS = ("cell", "sizes", "patterns", *CHOICES, *QUANTITIES)
+SIZE_KEYS = ("type", "w", "l", "fingers")
+DEFAULT_DUMMIES = 1
 
 
 class SpecError(Exception):
     pass
+
+
+class Block(dict):
+    """A YAML mapping that remembers the line of each key."""
+
+    def __init__(self):
+        super().__init__()
+        self.lines = {}
+
+
+class _Loader(yaml.SafeLoader):
+    pass
+
+
+def _mapping(loader, node):
+    block = Block()
+    yield block
+    loader.flatten_mapping(node)
+    for key_node, value_node in node.value:
+        key = loader.construct_object(key_node, deep=True)
+        line = key_node.start_mark.line + 1
+        try:
+            repeated = key in block
+        except TypeError:
+            raise yaml.constructor.ConstructorError(None, None, f"a key of type {type(key).__name__}",
+                                                    key_node.start_mark) from None
+        if repeated:
+            raise yaml.constructor.ConstructorError(None, None, f"key '{key}' repeats the one at line "
+                                                    f"{block.lines[key]}", key_node.start_mark)
+        block[key] = loader.construct_object(value_node, deep=True)
+        block.lines[key] = line
+
+
+_Loader.add_constructor("tag:yaml.org,2002:map", _mapping)
 
 
 @dataclass
@@ -41,109 +91,157 @@ class Spec:
     sizes_path: Path
     sizes: dict
     patterns: dict = field(default_factory=dict)
+    lines: dict = field(default_factory=dict)
+    size_lines: dict = field(default_factory=dict)
 
-    @property
-    def pdk_root(self):
-        return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / self.kit
+    def where(self, key):
+        """Path and line of a key of the spec, for messages."""
+        return _where(self.path, self.lines.get(key))
+
+    def where_size(self, name):
+        return _where(self.sizes_path, self.size_lines.get(name))
 
 
-def _read_yaml(path):
+def _where(path, line):
+    return f"{path}:{line}" if line else str(path)
+
+
+def _read_yaml(path, what):
     path = Path(path)
     if not path.is_file():
-        raise SpecError(f"{path}: no such file")
+        raise SpecError(f"{path}: no such {what}")
     try:
-        data = yaml.safe_load(path.read_text())
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpecError(f"{path}: cannot read the {what}: {error}") from None
+    try:
+        data = yaml.load(text, Loader=_Loader)
+    except yaml.MarkedYAMLError as error:
+        mark = error.problem_mark or error.context_mark
+        where = _where(path, mark.line + 1 if mark else None)
+        kind = "" if isinstance(error, yaml.constructor.ConstructorError) else "garbled YAML: "
+        raise SpecError(f"{where}: {kind}{error.problem or error.context}") from None
     except yaml.YAMLError as error:
-        mark = getattr(error, "problem_mark", None)
-        where = f" at line {mark.line + 1}" if mark else ""
-        raise SpecError(f"{path}: garbled YAML{where}") from None
-    if not isinstance(data, dict):
-        raise SpecError(f"{path}: expected a mapping at the top level")
+        raise SpecError(f"{path}: garbled YAML: {error}") from None
+    if data is None:
+        raise SpecError(f"{path}: the {what} is empty")
+    if not isinstance(data, Block):
+        raise SpecError(f"{path}:1: the {what} must be a mapping of keys, not a {type(data).__name__}")
     return data
 
 
-def _number(data, key, path, positive=True):
-    value = data.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SpecError(f"{path}: '{key}' must be a number, not {value!r}")
-    if positive and value <= 0:
-        raise SpecError(f"{path}: '{key}' must be positive")
-    return float(value)
-
-
-def _choice(data, key, choices, path):
-    value = data.get(key)
-    if value not in choices:
-        raise SpecError(f"{path}: unknown {key} {value!r}; expected one of {', '.join(choices)}")
+def quantity(text, unit, scale, where):
+    """A value with its unit, such as '64 fF', in units of scale."""
+    if isinstance(text, bool) or isinstance(text, (int, float)):
+        raise SpecError(f"{where}: {text!r} has no unit; write it with one, for example {text} "
+                        f"{'f' if unit == 'F' else ''}{unit}")
+    match = QUANTITY.match(text) if isinstance(text, str) else None
+    if not match:
+        raise SpecError(f"{where}: {text!r} is not a number with a unit, such as {EXAMPLES[unit]}")
+    number, prefix, symbol = match.groups()
+    if symbol != unit:
+        raise SpecError(f"{where}: {text!r} is not in {unit}; write it as, for example, {EXAMPLES[unit]}")
+    value = float(number) * PREFIXES[prefix] / scale
+    if not math.isfinite(value):
+        raise SpecError(f"{where}: {text!r} is out of range")
+    if value <= 0:
+        raise SpecError(f"{where}: {text!r} must be positive")
     return value
 
 
-def _size(name, entry, path):
-    if not isinstance(entry, dict):
-        raise SpecError(f"{path}: size '{name}' must be a mapping")
-    unknown = set(entry) - {"type", "w", "l", "fingers"}
+def _size(name, entry, where):
+    if not isinstance(entry, Block):
+        raise SpecError(f"{where}: size '{name}' must be a mapping of {', '.join(SIZE_KEYS)}")
+    unknown = sorted(set(map(str, entry)) - set(SIZE_KEYS))
     if unknown:
-        raise SpecError(f"{path}: size '{name}' has unknown keys {sorted(unknown)}")
-    kind = entry.get("type")
+        raise SpecError(f"{where}: size '{name}' has unknown keys {', '.join(unknown)}")
+    missing = [key for key in SIZE_KEYS if key not in entry]
+    if missing:
+        raise SpecError(f"{where}: size '{name}' lacks {', '.join(missing)}")
+    kind = entry["type"]
     if kind not in ("nmos", "pmos"):
-        raise SpecError(f"{path}: size '{name}' has type {kind!r}; expected nmos or pmos")
-    w = _number(entry, "w", f"{path}: size '{name}'")
-    l = _number(entry, "l", f"{path}: size '{name}'")
-    fingers = entry.get("fingers")
+        raise SpecError(f"{where}: size '{name}' has type {kind!r}; expected nmos or pmos")
+    numbers = {}
+    for key in ("w", "l"):
+        value = entry[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SpecError(f"{where}: size '{name}' {key} must be a positive number of um, not {value!r}")
+        numbers[key] = float(value)
+    w, l = numbers["w"], numbers["l"]
+    fingers = entry["fingers"]
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise SpecError(f"{path}: size '{name}' needs a whole finger count of at least 1")
+        raise SpecError(f"{where}: size '{name}' needs a whole finger count of at least 1, not {fingers!r}")
     if w < MIN_FINGER_UM - 1e-9:
-        raise SpecError(f"{path}: size '{name}' finger width {w} um is under {MIN_FINGER_UM} um")
+        raise SpecError(f"{where}: size '{name}' finger width {w:g} um is under {MIN_FINGER_UM} um")
     if abs(w / GRID_UM - round(w / GRID_UM)) > 1e-6:
-        raise SpecError(f"{path}: size '{name}' finger width {w} um is not a multiple of 10 nm")
+        raise SpecError(f"{where}: size '{name}' finger width {w:g} um is not a multiple of 10 nm")
     if l < MIN_LENGTH_UM - 1e-9:
-        raise SpecError(f"{path}: size '{name}' length {l} um is under {MIN_LENGTH_UM} um")
-    if abs(l / 0.005 - round(l / 0.005)) > 1e-6:
-        raise SpecError(f"{path}: size '{name}' length {l} um is off the 5 nm grid")
+        raise SpecError(f"{where}: size '{name}' length {l:g} um is under {MIN_LENGTH_UM} um")
+    if abs(l / LENGTH_GRID_UM - round(l / LENGTH_GRID_UM)) > 1e-6:
+        raise SpecError(f"{where}: size '{name}' length {l:g} um is off the 5 nm grid")
     return Size(name, kind, round(w, 3), round(l, 3), fingers)
+
+
+def _patterns(data, spec):
+    patterns = data.get("patterns")
+    if not isinstance(patterns, Block):
+        raise SpecError(f"{spec.where('patterns')}: patterns must be a mapping of pair names, "
+                        "such as input: {pattern: ABBAABBA, dummies: 1}")
+    result = {}
+    for name, entry in patterns.items():
+        spec.lines[f"patterns.{name}"] = patterns.lines[name]
+        where = _where(spec.path, patterns.lines[name])
+        if not isinstance(entry, Block):
+            raise SpecError(f"{where}: pattern '{name}' must be a mapping with 'pattern' and 'dummies'")
+        unknown = sorted(set(map(str, entry)) - {"pattern", "dummies"})
+        if unknown:
+            raise SpecError(f"{where}: pattern '{name}' has unknown keys {', '.join(unknown)}")
+        try:
+            result[name] = pattern.Pattern.parse(entry.get("pattern"), entry.get("dummies", DEFAULT_DUMMIES))
+        except pattern.PatternError as error:
+            raise SpecError(f"{where}: pattern '{name}': {error}") from None
+    return result
 
 
 def load(path):
     """Read and check a use's spec and its sizes; raises SpecError before anything is written."""
     path = Path(path)
-    data = _read_yaml(path)
-    known = {"cell", "kit", "topology", "inputs", "supply_v", "bitline_ff", "load_ff", "sizes", "patterns"}
-    unknown = set(data) - known
+    data = _read_yaml(path, "spec")
+    unknown = sorted(set(map(str, data)) - set(KEYS))
     if unknown:
-        raise SpecError(f"{path}: unknown keys {sorted(unknown)}")
-    cell = data.get("cell")
-    if not isinstance(cell, str) or not cell.isidentifier():
-        raise SpecError(f"{path}: 'cell' must be a plain identifier")
-    kit = data.get("kit")
-    if kit not in KITS:
-        raise SpecError(f"{path}: unknown kit {kit!r}; this tool supports {', '.join(KITS)}")
-    spec = Spec(
-        path=path,
-        cell=cell,
-        kit=kit,
-        topology=_choice(data, "topology", TOPOLOGIES, path),
-        inputs=_choice(data, "inputs", INPUTS, path),
-        supply_v=_number(data, "supply_v", path),
-        bitline_ff=_number(data, "bitline_ff", path),
-        load_ff=_number(data, "load_ff", path),
-        sizes_path=path.parent / str(data.get("sizes", "")),
-        sizes={},
-    )
-    if not spec.pdk_root.is_dir():
-        raise SpecError(f"{path}: kit {kit} not found under {spec.pdk_root.parent}")
-    if not data.get("sizes") or not spec.sizes_path.is_file():
-        raise SpecError(f"{path}: sizes file {spec.sizes_path} not found")
-    sizes = _read_yaml(spec.sizes_path)
-    spec.sizes = {name: _size(name, entry, spec.sizes_path) for name, entry in sizes.items()}
+        key = next(key for key in data if str(key) == unknown[0])
+        raise SpecError(f"{_where(path, data.lines[key])}: unknown key '{unknown[0]}'; "
+                        f"the spec knows {', '.join(KEYS)}")
+    for key in ("cell", "sizes", "patterns", *(name for name, entry in QUANTITIES.items() if entry[2] is None)):
+        if key not in data:
+            raise SpecError(f"{path}: {key} is missing")
 
-    patterns = data.get("patterns") or {}
-    if not isinstance(patterns, dict):
-        raise SpecError(f"{path}: 'patterns' must be a mapping")
-    for name, entry in patterns.items():
-        if not isinstance(entry, dict) or set(entry) - {"pattern", "dummies"}:
-            raise SpecError(f"{path}: pattern '{name}' needs exactly 'pattern' and 'dummies'")
-        try:
-            spec.patterns[name] = pattern.Pattern.parse(entry.get("pattern"), entry.get("dummies"))
-        except pattern.PatternError as error:
-            raise SpecError(f"{path}: pattern '{name}': {error}") from None
+    def where(key):
+        return _where(path, data.lines.get(key))
+
+    cell = data["cell"]
+    if not isinstance(cell, str) or not cell.isidentifier():
+        raise SpecError(f"{where('cell')}: cell must be a plain identifier, not {cell!r}")
+    chosen = {}
+    for key, (choices, default) in CHOICES.items():
+        value = data.get(key, default)
+        if value not in choices:
+            raise SpecError(f"{where(key)}: unknown {key} {value!r}; expected one of {', '.join(choices)}")
+        chosen[key] = value
+    values = {key: quantity(data.get(key, default), unit, scale, f"{where(key)}: {key}")
+              for key, (unit, scale, default) in QUANTITIES.items()}
+    sizes_name = data["sizes"]
+    if not isinstance(sizes_name, str) or not sizes_name.strip():
+        raise SpecError(f"{where('sizes')}: sizes must name a sizes file, not {sizes_name!r}")
+
+    spec = Spec(path=path, cell=cell, kit=chosen["kit"], topology=chosen["topology"], inputs=chosen["inputs"],
+                supply_v=values["supply"], bitline_ff=values["bitline"], load_ff=values["load"],
+                sizes_path=path.parent / sizes_name, sizes={}, lines=dict(data.lines))
+    spec.patterns = _patterns(data, spec)
+
+    if not spec.sizes_path.is_file():
+        raise SpecError(f"{where('sizes')}: sizes file {spec.sizes_path} not found")
+    sizes = _read_yaml(spec.sizes_path, "sizes file")
+    spec.size_lines = dict(sizes.lines)
+    spec.sizes = {str(name): _size(name, entry, spec.where_size(name)) for name, entry in sizes.items()}
     return spec

@@ -34,10 +34,16 @@ def load(kit_root):
         if not path.is_file():
             raise TechError(f"{path}: not found")
     layers = {}
-    for entry in ElementTree.parse(properties).getroot().iter("properties"):
-        name, source = entry.findtext("name"), entry.findtext("source")
-        if name and source and "/" in source:
-            number, datatype = source.split("@")[0].split("/")
-            layers[name] = (int(number), int(datatype))
-    rules = json.loads(parameters.read_text())["techParams"]
+    try:
+        for entry in ElementTree.parse(properties).getroot().iter("properties"):
+            name, source = entry.findtext("name"), entry.findtext("source")
+            if name and source and "/" in source:
+                number, datatype = source.split("@")[0].split("/")
+                layers[name] = (int(number), int(datatype))
+    except (ElementTree.ParseError, ValueError) as error:
+        raise TechError(f"{properties}: unreadable layer properties: {error}") from None
+    try:
+        rules = json.loads(parameters.read_text())["techParams"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise TechError(f"{parameters}: unreadable technology parameters: {error}") from None
     return Tech(layers, rules)

@@ -1,12 +1,9 @@
-import os
-from pathlib import Path
-
 import gdstk
 import pytest
 
-from lilcent import devices
+from lilcent import devices, environment
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT = environment.kit_root("ihp-sg13g2")
 
 
 def variant(w, l=0.13):

@@ -3,7 +3,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from lilcent import circuit, devices, layout, spec, tech
+from lilcent import circuit, devices, environment, layout, spec, tech
 from lilcent.circuit import LABELLED, PORTS
 
 SPEC = Path(__file__).parents[1] / "specs" / "cache_bank.yaml"
@@ -14,9 +14,10 @@ def placed(tmp_path_factory):
     folder = tmp_path_factory.mktemp("layout")
     use = spec.load(SPEC)
     built = circuit.build(use)
-    cells = devices.generate(devices.variants(built), folder / "devices.gds", use.pdk_root)
+    kit = environment.kit_root(use.kit)
+    cells = devices.generate(devices.variants(built), folder / "devices.gds", kit)
     gds = folder / "top.gds"
-    result = layout.place(built, cells, tech.load(use.pdk_root), gds)
+    result = layout.place(built, cells, tech.load(kit), gds)
     return built, result, gds
 
 

@@ -34,6 +34,8 @@ for entry in wanted:
 
 keep = [layout.cell(entry["name"]).cell_index() for entry in wanted]
 options = pya.SaveLayoutOptions()
+# no time stamps, so that the same sizes give the same bytes
+options.gds2_write_timestamps = False
 options.select_cell(keep[0])
 for index in keep[1:]:
     options.add_cell(index)

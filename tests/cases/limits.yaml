@@ -2,9 +2,9 @@ cell: sa_limits
 kit: ihp-sg13g2
 topology: strongarm
 inputs: isolated
-supply_v: 1.2
-bitline_ff: 64
-load_ff: 10
+supply: 1.2 V
+bitline: 64 fF
+load: 10 fF
 sizes: limits.sizes.yaml
 
 patterns:

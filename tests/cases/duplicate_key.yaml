@@ -1,0 +1,12 @@
+cell: sa_duplicate_key
+kit: ihp-sg13g2
+topology: strongarm
+inputs: isolated
+supply: 1.2 V
+bitline: 64 fF
+load: 10 fF
+bitline: 46 fF
+sizes: ../../specs/cache_bank.sizes.yaml
+
+patterns:
+  input: {pattern: ABBAABBA, dummies: 1}

@@ -1,0 +1,11 @@
+cell: sa_empty_sizes
+kit: ihp-sg13g2
+topology: strongarm
+inputs: isolated
+supply: 1.2 V
+bitline: 64 fF
+load: 10 fF
+sizes: empty_sizes.sizes.yaml
+
+patterns:
+  input: {pattern: ABBAABBA, dummies: 1}

@@ -1,0 +1,2 @@
+- cell: sa_list_spec
+- kit: ihp-sg13g2

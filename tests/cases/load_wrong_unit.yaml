@@ -1,0 +1,11 @@
+cell: sa_load_wrong_unit
+kit: ihp-sg13g2
+topology: strongarm
+inputs: isolated
+supply: 1.2 V
+bitline: 64 fF
+load: 10 V
+sizes: ../../specs/cache_bank.sizes.yaml
+
+patterns:
+  input: {pattern: ABBAABBA, dummies: 1}

@@ -4,26 +4,54 @@ Lilcent sizes an SRAM sense amplifier from the specification of one use and lays
 
 ## Commands
 
-On a fresh machine, each of these does its own set-up (Debian's python3-psutil and a virtual environment in .venv):
+Two commands do all of the set-up on a fresh Debian machine and then run the work. Run them from the repository's root, as root or with rights to `apt-get install`.
 
 | Command | What it does |
 |---|---|
-| `make build` | the main job: `lilcent build specs/cache_bank.yaml` writes the netlist, the device cells and the layout under build/ |
-| `make test` | builds, runs the pytest suite and then `signoff run signoff/sa_cache_bank.toml` |
+| `make build` | the main job: installs Debian's python3-psutil if it is missing, makes a virtual environment in .venv with the Python packages, and runs `lilcent build specs/cache_bank.yaml`, which writes the netlist, the device cells, the layout and the kit includes under build/ |
+| `make test` | the same set-up and build, then the pytest suite, then `signoff run signoff/sa_cache_bank.toml` |
 
-`make cells` copies the netlist just built into cells/, and `make png` draws doc/layout/sa_cache_bank.png with KLayout.
+The last line that `make test` prints is the verdict of `signoff run`. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands as a row on the open-items list, signoff/pending, with its reason and its best figure so far, so the block is not signed off yet. `SIGNOFF FAIL` means that a check failed that the list does not hold. The full report is build/signoff/sa_cache_bank/report.json, and `.ci/run` prints the open items after the verdict.
 
-## Tools
+Other targets: `make cells` copies the netlist just built into cells/, which signoff compares with a fresh build. `make review DECK=NAME` runs the ngspice deck doc/review/NAME.sp. `make png` draws doc/layout/sa_cache_bank.png with KLayout.
 
-The flow needs these on PATH: `klayout` (with the kit's SG13_dev PCell library under `$PDK_ROOT/ihp-sg13g2`), `ngspice`, `magic`, `netgen` and `signoff`. `signoff` is the project's sign-off: it runs the kit's KLayout DRC, LVS with Magic and Netgen, extraction and the benches. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on signoff/pending, which `.ci/run` prints.
+## Tools and the kit
+
+PDK_ROOT must name the folder that holds the IHP kit, so that `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout` (the SG13_dev PCell library, the layer properties and the technology parameters) and `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice` (the model cards and the OSDI models) exist. The build also needs `klayout` and `ngspice` on PATH, and the sign-off needs `magic`, `netgen` and `signoff`. `signoff` is the project's sign-off tool: it runs the kit's KLayout DRC, LVS with Magic and Netgen, extraction with parasitics and the benches.
+
+`lilcent build` refuses to start, and writes nothing, when PDK_ROOT is unset or does not hold the kit, when `klayout` or `ngspice` is missing, when the build folder cannot be written, or when the spec or its sizes are wrong. Each refusal is one line on standard error that names the file and line, the key or the program, and the exit status is 1. A build writes into a scratch folder inside build/ and moves its files into place only when every step has succeeded, so a build that fails halfway leaves build/ as it was.
+
+## The spec
+
+A use is described by one YAML file in specs/. Quantities are written with their unit, and a bare number is refused.
+
+| Key | Unit | Default | Meaning |
+|---|---|---|---|
+| cell | | required | name of the top cell, a plain identifier |
+| kit | | ihp-sg13g2 | process kit under PDK_ROOT |
+| topology | | strongarm | latch topology |
+| inputs | | isolated | `isolated` (PMOS switches and hold capacitors between the bitlines and the input gates) or `plain` (bitlines on the gates, not laid out yet) |
+| supply | V | 1.2 V | supply voltage |
+| bitline | F | required | capacitance of each bitline, for example 64 fF |
+| load | F | required | capacitance on each output, for example 10 fF |
+| sizes | | required | the sizes file, relative to the spec |
+| patterns | | required | finger pattern of each matched pair, at least `input` |
+
+A quantity takes an SI prefix (f, p, n, u, m) before its unit. Each entry of `patterns` has a `pattern` of the letters A and B, with an equal count of each (ABBAABBA), and `dummies`, the whole number of dummy fingers at each end of the strip (default 1, at least 1). The input pair is placed on one strip. Every other pair is placed as a mirrored quad, so its pattern, when given, must be AB/BA.
+
+The sizes file gives each device group its type (nmos or pmos), the width of one finger `w` and the length `l`, both in µm, and the finger count `fingers`. Widths must be multiples of 10 nm and at least 0.15 µm, and lengths multiples of 5 nm and at least 0.13 µm. specs/cache_bank.sizes.yaml holds the first sizing. `lilcent check SPEC` reads a spec and its sizes and draws nothing.
+
+## Provenance
+
+Generated files name their generator and their sources by file name and SHA-256 digest, never by path, so a build from a relative spec path and one from an absolute path give the same bytes. The GDS files carry a fixed time stamp. The only generated files that hold a path of the machine are build/review/.spiceinit and the corner includes build/review/kit_tt.inc, kit_ss.inc and kit_ff.inc, which give the review decks the kit's location. They are never committed.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| lilcent/ | the Python package: spec, pattern, circuit, netlist, devices, layout, command line |
+| lilcent/ | the Python package: spec, pattern, circuit, netlist, devices, layout, kit includes, command line |
 | specs/ | one YAML spec per use and its sizes |
 | cells/ | committed netlists, each naming its generator on its first line |
-| signoff/ | the sign-off configuration, the locked limits copy and the list of open items |
-| tests/ | pytest tests, with inputs in tests/cases |
-| doc/ | the amplifier's description and review runs (doc/amplifier.md, doc/review), the layout note (doc/layout), the design review table |
+| signoff/ | the sign-off configuration, the copy of the locked limits and the open-items list (pending) |
+| tests/ | the pytest suite, with the inputs it writes in tests/cases |
+| doc/ | the amplifier's description, the review decks (doc/review), the layout note (doc/layout) and the design review table |
