@@ -1,5 +1,8 @@
 * case1 ramped bitline: signal at switch opening vs settled
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+* hold-node difference when the switches open and resolution at tt, for blb discharged by 16 uA,
+* by the current that puts it 50 mV below bl when en crosses 0.6 V, and for a settled 50 mV
+* make review DECK=case1_ramp
+.include ../../build/review/kit_tt.inc
 .include ../../cells/sa_cache_bank.spice
 .param vdd=1.2 ib=16u vpre=0 cbl=64f cload=10f
 .temp 27

@@ -1,5 +1,7 @@
 * case3 losing output peak: settled inputs 50 mv and 10 mv, both polarities
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+* peak of the losing output while en is high at tt
+* make review DECK=case3_loser
+.include ../../build/review/kit_tt.inc
 .include ../../cells/sa_cache_bank.spice
 .param vdd=1.2 vid=0.05 cbl=64f cload=10f
 .temp 27

@@ -1,6 +1,8 @@
 * case4 en held high 10 us at ff 125 c: decision held by the latch
 * 2 ps steps through the decision, tmax 1 ns after
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
+* outputs, latch nodes and hold nodes at 3 ns and at 10 us, both polarities
+* make review DECK=case4_stopped_tail
+.include ../../build/review/kit_ff.inc
 .include ../../cells/sa_cache_bank.spice
 .param vdd=1.2 vid=0.05 cbl=64f cload=10f
 .temp 125

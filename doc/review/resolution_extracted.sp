@@ -1,5 +1,8 @@
 * extracted netlist: resolution with EN held high for 4 ns
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+* en to 90 % of the winning output for both polarities, and en to pt, at tt
+* signoff run signoff/sa_cache_bank.toml (or make signoff) must have run first
+* make review DECK=resolution_extracted
+.include ../../build/review/kit_tt.inc
 .include ../../build/signoff/sa_cache_bank/netlists/sa_cache_bank.spice
 .param vdd=1.2 vid=0.05 cbl=64f cload=10f
 .temp 27
@@ -17,6 +20,7 @@ cq q 0 {cload}
 cqb qb 0 {cload}
 .control
 set num_threads=1
+set rndseed=1
 tran 2p 5n
 meas tran tres_q trig v(en) val=0.6 rise=1 targ v(q) val=1.08 rise=1
 meas tran tpt_rise trig v(en) val=0.6 rise=1 targ v(xdut.pt) val=0.6 rise=1

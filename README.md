@@ -39,7 +39,7 @@ A use is described by one YAML file in specs/. Quantities are written with their
 
 A quantity takes an SI prefix (f, p, n, u, m) before its unit. Each entry of `patterns` has a `pattern` of the letters A and B, with an equal count of each (ABBAABBA), and `dummies`, the whole number of dummy fingers at each end of the strip (default 1, at least 1). The input pair is placed on one strip. Every other pair is placed as a mirrored quad, so its pattern, when given, must be AB/BA.
 
-The sizes file gives each device group its type (nmos or pmos), the width of one finger `w` and the length `l`, both in µm, and the finger count `fingers`. Widths must be multiples of 10 nm and at least 0.15 µm, and lengths multiples of 5 nm and at least 0.13 µm. specs/cache_bank.sizes.yaml holds the first sizing. `lilcent check SPEC` reads a spec and its sizes and draws nothing.
+The sizes file gives each device group its type (nmos or pmos), the width of one finger `w` and the length `l`, both in µm, and the finger count `fingers`. Widths must be multiples of 10 nm and at least 0.15 µm, and lengths multiples of 5 nm and at least 0.13 µm. specs/cache_bank.sizes.yaml holds the first sizing. `.venv/bin/lilcent check SPEC` reads a spec and its sizes and draws nothing, and `.venv/bin/lilcent build SPEC --build-dir DIR` builds another spec into another folder.
 
 ## Provenance
 

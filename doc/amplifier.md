@@ -50,7 +50,7 @@ The benches are not written yet. The following rules come from the second review
 
 ## Review runs on the schematic
 
-The runs below were made on cells/sa_cache_bank.spice with the decks in doc/review (`cd doc/review && ngspice -b DECK`, ngspice 45, 2026-12-25), with EN driven by an inverter of kit devices from a 30 ps edge, 64 fF on each bitline and 10 fF on each output. They are schematic runs, so they carry no wiring capacitance, and they are not sign-off figures.
+The runs below were made on cells/sa_cache_bank.spice with the decks in doc/review (`make review DECK=NAME` for doc/review/NAME.sp, ngspice 45, 2026-12-25), with EN driven by an inverter of kit devices from a 30 ps edge, 64 fF on each bitline and 10 fF on each output. They are schematic runs, so they carry no wiring capacitance, and they are not sign-off figures.
 
 | Run | Deck | Result |
 |---|---|---|

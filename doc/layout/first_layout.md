@@ -33,7 +33,7 @@ The input pair is placed as ABBAABBA with one dummy at each end, at a gate pitch
 
 ## Measured after extraction
 
-The review decks in doc/review were run on the netlist that this signoff run extracted (`cd doc/review && ngspice -b DECK`, 2026-12-25).
+The review decks in doc/review were run on the netlist that this signoff run extracted, each by `make review DECK=NAME` for doc/review/NAME.sp (ngspice 45, 2026-12-25). The signoff run must come first, because it writes the extracted netlist to build/signoff/sa_cache_bank/netlists/sa_cache_bank.spice. offset_mirrored.sp reads the copy that `python3 doc/review/symmetrize.py build/signoff/sa_cache_bank/netlists/sa_cache_bank.spice build/review/sa_cache_bank_mirrored.spice` writes.
 
 | Run | Deck | Result |
 |---|---|---|
@@ -41,8 +41,11 @@ The review decks in doc/review were run on the netlist that this signoff run ext
 | Same, with the wiring capacitance made exactly mirror symmetric | symmetrize.py, offset_mirrored.sp | −0.001 mV |
 | Resolution at tt, 50 mV, EN held high for 4 ns | resolution_extracted.sp | 1362 ps (Q) and 1372 ps (QB) |
 | Tail phase at tt | resolution_extracted.sp | pt crosses 0.6 V 332 ps after EN |
+| Phase non-overlap at tt, EN high for 1 ns | decide_extracted.sp | 128 ps on the rising edge and 316 ps on the falling edge, with ps rising 204 ps and falling 471 ps after EN |
 
 The residual −1.48 mV comes from the input strip, where x and y are routed as two different self-symmetric nets. A first layout that was not mirror symmetric gave an offset beyond the +100 mV end of the search window, because x coupled 2.6 fF to oy where y coupled 0.6 fF to ox.
+
+Note that both offset searches decide each probe by the sign of Q − QB at 2.03 ns, when the extracted latch has not resolved and Q and QB are both near 0.1 V. Their last probes therefore rest on differences of a few tens of microvolts.
 
 The wiring is heavy: ox and oy carry 27.2 fF each, x and y 25.5 fF, hbl and hblb 20.5 fF, pt 27.2 fF and ps 26.6 fF, against a few femtofarads of device capacitance on the schematic. The resolution time is therefore more than three times the schematic's 420 ps. The latch core spans four bands and a strap band, about 25 µm from n1 to p2, and every net has its own track in each channel and its own pair of columns.
 
