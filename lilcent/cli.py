@@ -54,17 +54,14 @@ def build(spec_path, build_dir, steps=STEPS):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(netlist.text(built, [provenance(use.path), provenance(use.sizes_path)]))
         if "devices" in steps:
-            devices_path = devices.generate(devices.variants(built), scratch / targets["devices"][0], kit_root)
+            devices_path = devices.generate(devices.variants(built), scratch / targets["devices"][0], kit_root,
+                                            programs["devices"])
         if "place" in steps:
             placed = layout.place(built, devices_path, kit, scratch / targets["place"][0])
             x0, y0, x1, y1 = placed.bbox
             print(f"place: {cell} {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.1f} um2")
         if "review" in steps:
-            folder = scratch / "review"
-            folder.mkdir(parents=True, exist_ok=True)
-            for name, text in review.files(kit_root).items():
-                (folder / name).write_text(text)
-            review.probe(folder, programs["review"])
+            review.write(scratch / "review", kit_root, programs["review"])
     return {step: [build_dir / path for path in paths] for step, paths in targets.items()}
 
 

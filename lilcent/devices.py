@@ -1,6 +1,5 @@
 import json
 import os
-import shutil
 import subprocess
 import tempfile
 from pathlib import Path
@@ -24,11 +23,8 @@ def variants(circuit):
     return sorted(seen.values(), key=lambda entry: entry["name"])
 
 
-def generate(wanted, output, kit_root, timeout=300):
+def generate(wanted, output, kit_root, klayout, timeout=300):
     """Draw each variant with the kit's SG13_dev PCells in klayout -zz; writes output only on success."""
-    klayout = shutil.which("klayout")
-    if klayout is None:
-        raise DevicesError("klayout is not on PATH")
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(dir=output.parent) as work:

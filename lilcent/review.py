@@ -39,6 +39,14 @@ def files(kit_root):
     return result
 
 
+def write(folder, kit_root, ngspice):
+    """Write the includes into folder and prove them with the probe."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in files(kit_root).items():
+        (folder / name).write_text(text)
+    return probe(folder, ngspice)
+
+
 def drain_current(output):
     """The probe's drain current in A, from ngspice's output."""
     found = CURRENT.findall(output)

@@ -4,6 +4,7 @@ import pytest
 from lilcent import devices, environment
 
 KIT = environment.kit_root("ihp-sg13g2")
+KLAYOUT = environment.program("klayout", "devices")
 
 
 def variant(w, l=0.13):
@@ -15,12 +16,12 @@ def test_missing_pcell_library_fails(tmp_path):
     (kit / "libs.tech" / "klayout").mkdir(parents=True)
     output = tmp_path / "devices.gds"
     with pytest.raises(devices.DevicesError, match="SG13_dev"):
-        devices.generate([variant(0.25)], output, kit)
+        devices.generate([variant(0.25)], output, kit, KLAYOUT)
     assert not output.exists()
 
 
 def test_finger_has_contacts(tmp_path):
-    output = devices.generate([variant(0.25)], tmp_path / "devices.gds", KIT)
+    output = devices.generate([variant(0.25)], tmp_path / "devices.gds", KIT, KLAYOUT)
     cell = {cell.name: cell for cell in gdstk.read_gds(output).cells}["nmos_w0p25_l0p13"]
     assert cell.get_polygons(layer=6, datatype=0)
 
@@ -28,5 +29,5 @@ def test_finger_has_contacts(tmp_path):
 def test_finger_without_contacts_fails(tmp_path):
     output = tmp_path / "devices.gds"
     with pytest.raises(devices.DevicesError, match="no Cont shapes"):
-        devices.generate([variant(0.255)], output, KIT)
+        devices.generate([variant(0.255)], output, KIT, KLAYOUT)
     assert not output.exists()

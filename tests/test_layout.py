@@ -15,7 +15,8 @@ def placed(tmp_path_factory):
     use = spec.load(SPEC)
     built = circuit.build(use)
     kit = environment.kit_root(use.kit)
-    cells = devices.generate(devices.variants(built), folder / "devices.gds", kit)
+    cells = devices.generate(devices.variants(built), folder / "devices.gds", kit,
+                             environment.program("klayout", "devices"))
     gds = folder / "top.gds"
     result = layout.place(built, cells, tech.load(kit), gds)
     return built, result, gds

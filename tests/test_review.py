@@ -18,11 +18,7 @@ def test_kit_without_models_fails(tmp_path):
 
 
 def test_probe_reads_the_current(tmp_path):
-    folder = tmp_path / "review"
-    folder.mkdir()
-    for name, text in review.files(KIT).items():
-        (folder / name).write_text(text)
-    current = review.probe(folder, environment.program("ngspice", "review"))
+    current = review.write(tmp_path / "review", KIT, environment.program("ngspice", "review"))
     assert 2e-4 < current < 8e-4
 
 
