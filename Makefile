@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 SPEC := specs/cache_bank.yaml
 CELL := sa_cache_bank
 
-.PHONY: setup build cells signoff test png review clean
+.PHONY: setup build cells signoff test png review mc clean
 
 setup: $(VENV)/.installed
 
@@ -32,6 +32,13 @@ test: build
 review: build
 	@test -n "$(DECK)" || { echo "make review DECK=NAME runs doc/review/NAME.sp"; exit 2; }
 	cd build/review && ngspice -b ../../doc/review/$(DECK).sp
+
+# 500 samples take about 30 min on 8 cores
+MC_COMMAND := signoff sim signoff/$(CELL).toml offset --corner tt --samples 500
+mc: build
+	$(BIN)/pip install -q -e '.[doc]'
+	$(MC_COMMAND)
+	$(BIN)/python scripts/offset_histogram.py build/signoff/$(CELL).sim.offset/spec/offset doc/offset --command "$(MC_COMMAND)"
 
 png: build
 	klayout -zz -rd gds=build/gds/$(CELL).gds -rd out=doc/layout/$(CELL).png -r scripts/layout_png.py

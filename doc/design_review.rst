@@ -44,12 +44,12 @@ Findings of the first review
      - An offset search that decides by a threshold crossing errs on a balanced design (both outputs at 0.65 V 980 ps after EN) and clamps silently beyond its window.
      - high
      - Each probe decided by the sign of Q − QB at least 1 ns after EN; the grid shifted by half a step; an error when both ends agree or the search ends at an end.
-     - Later step: the offset bench and its tests at vid = 0 and with a planted 120 mV offset (sa_cache_bank:spec:offset_sigma).
+     - benches/offset.sp decides each probe by the sign of Q − QB at the end of a 2 ns window and stops with an error when the ends agree, the search ends at an end or a 5 mV probe is not VDD/2 apart. tests/test_benches.py runs it on the balanced schematic (it resolves) and with a planted 120 mV offset (tests/cases/offset_planted_120mv.patch, the run fails). In the 40-sample run, 6 samples beyond the window failed instead of clamping (doc/benches/benches.md).
    * - L2
      - With one EN edge on tail and switches, the switches reclosed while the channel was formed; kickback at ff_hot read 22.8 to 26.5 mV, and the reference instant was ambiguous.
      - high
      - Local non-overlapping phases, the kickback reference just before EN reaches 10 %, a fixed EN driver in the bench.
-     - The phases are in the circuit (pt and ps, doc/amplifier.md); doc/review/case0_sanity.sp measured 82 ps and 74 ps of non-overlap at tt. The kickback row at every corner is a later step (sa_cache_bank:spec:kickback).
+     - The phases are in the circuit (pt and ps, doc/amplifier.md); doc/review/case0_sanity.sp measured 82 ps and 74 ps of non-overlap at tt. benches/decide.sp takes the reference as EN reaches 10 % and drives EN from a fixed inverter. The kickback row is measured at every corner, both polarities (13.6 to 15.2 mV), and the project's row kickback_slow_en repeats it at ff_hot with a 250 ps edge (14.4 mV), in signoff/sa_cache_bank.toml.
    * - L3
      - Planted faults might pass: a pattern check that refuses AAAABBBB crashes instead of catching, a centroid flag in the spec can be switched off, and a stale finger map survives in the fault copy.
      - high
@@ -74,7 +74,7 @@ Findings of the first review
      - The energy budget undercounted every branch: 64.5 fJ at tt and 71.1 fJ at ff_hot on the hand sizing.
      - high
      - The budget rebuilt from measured branches at ff_hot; the study finds the cuts or records the row as out of reach.
-     - Later step: the energy row at every corner and one hand calculation against the bench (sa_cache_bank:spec:energy).
+     - benches/decide.sp measures the energy row at every corner and both polarities (550 to 568 fJ where the decision finishes, doc/benches/benches.md). doc/benches/checks.md, section Energy, compares it at tt with C·V² of 10 fF more on each output (14.59 fJ against 14.40 fJ on the schematic) and of 5 fF on X and on Y (13.40 fJ and 13.95 fJ against 14.40 fJ on the schematic and the extracted netlist).
    * - B3
      - No point of 113 sizings met 250 ps at ss_cold.
      - high
@@ -84,7 +84,7 @@ Findings of the first review
      - The kickback basis was taken from the precharge level, while the bench measured from the EN edge, after 3.8 mV of switch feedthrough.
      - medium
      - The reference defined on the bench's EN edge; injection and reset charge budgeted apart; switch and hold capacitor in the search.
-     - Later step: the kickback row and a hand calculation of the reset charge sharing (sa_cache_bank:spec:kickback).
+     - The kickback row, measured from the bench's EN edge at every corner (13.6 to 15.2 mV). doc/benches/checks.md, section Kickback, splits it at tt into the switches' feedthrough (90 % on the extracted netlist) and the tail turning on, and compares the reset step with C_hold·dV/(C_hold + C_line) on the schematic (3.4 and 2.4 mV against 3.3 and 2.3 mV). On the extracted netlist the reset falls outside the 200 ps window, and the wiring couplings of the bitlines were not separated from the shared charge.
    * - B5
      - One schematic offset search took 8.8 s, a 40-sample Monte Carlo is 640 transients, and the CI budget left out sizing, gradient and fault runs.
      - medium

@@ -13,7 +13,11 @@ Two commands do all of the set-up on a fresh Debian machine and then run the wor
 
 The last line that `make test` prints is the verdict of `signoff run`. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands as a row on the open-items list, signoff/pending, with its reason and its best figure so far, so the block is not signed off yet. `SIGNOFF FAIL` means that a check failed that the list does not hold. The full report is build/signoff/sa_cache_bank/report.json, and `.ci/run` prints the open items after the verdict.
 
-Other targets: `make cells` copies the netlist just built into cells/, which signoff compares with a fresh build. `make review DECK=NAME` runs the ngspice deck doc/review/NAME.sp. `make png` draws doc/layout/sa_cache_bank.png with KLayout.
+Other targets: `make cells` copies the netlist just built into cells/, which signoff compares with a fresh build. `make review DECK=NAME` runs the ngspice deck doc/review/NAME.sp. `make png` draws doc/layout/sa_cache_bank.png with KLayout. `make mc` runs the offset bench on 500 mismatch samples at tt (`signoff sim signoff/sa_cache_bank.toml offset --corner tt --samples 500`, about an hour on 5 cores), installs matplotlib into .venv, and writes the histogram and the sigma with its 95 % interval to doc/offset/.
+
+## Benches
+
+The sign-off benches are ngspice decks in benches/: offset.sp (the offset search, for the offset sigma, systematic offset and history rows) and decide.sp (resolution, energy per decision and kickback, at every corner and both polarities). signoff runs them on the extracted netlist, and `python -m lilcent.figures` derives the figures that pick between printed values. doc/benches/benches.md describes them and gives the first layout's figures. While designing, `signoff sim signoff/sa_cache_bank.toml decide --corner tt` runs one bench at one corner (`--schematic` for the schematic, `--samples 0` for no mismatch).
 
 ## Tools and the kit
 
@@ -52,6 +56,8 @@ Generated files name their generator and their sources by file name and SHA-256 
 | lilcent/ | the Python package: spec, pattern, circuit, netlist, devices, layout, kit includes, command line |
 | specs/ | one YAML spec per use and its sizes |
 | cells/ | committed netlists, each naming its generator on its first line |
+| benches/ | the sign-off testbenches |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the open-items list (pending) |
 | tests/ | the pytest suite, with the inputs it writes in tests/cases |
-| doc/ | the amplifier's description, the review decks (doc/review), the layout note (doc/layout) and the design review table |
+| scripts/ | the layout picture and the Monte Carlo histogram |
+| doc/ | the amplifier's description, the benches and their checks (doc/benches), the Monte Carlo record (doc/offset), the review decks (doc/review), the layout note (doc/layout) and the design review table |

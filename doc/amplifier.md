@@ -41,7 +41,7 @@ Both ends of the ABBAABBA input strip are drains of M1, so its two dummies load 
 
 ## Rules that the benches must keep
 
-The benches are not written yet. The following rules come from the second review of the plan, and each bench must follow them when it is written.
+The sign-off benches, benches/offset.sp and benches/decide.sp, are described in doc/benches/benches.md. The following rules come from the second review of the plan, and the decide bench does not follow them yet (each stands on signoff/pending).
 
 - The decide bench measures resolution with a settled input and also with a falling bitline. The falling bitline is discharged by a cell current chosen so that it is 50 mV below the other bitline when EN crosses VDD/2, and the current keeps flowing afterwards. Because the hold nodes lag the bitlines through the switches, the amplifier sees less than 50 mV.
 - Kickback is measured from just before EN reaches 10 % of VDD until just before the next EN rise, with the bitlines floating, and not only until 200 ps after EN falls. The switches must close only after X and Y have recharged far enough to remove the input channels.
@@ -66,4 +66,4 @@ The resolution row (250 ps) is missed at tt by the first sizing, and 144 ps of t
 
 ## Review runs on the extracted netlist
 
-The layout is mirror symmetric, so that the wiring of the two sides is equal. On the netlist that signoff extracted from it, the same offset search gives −1.48 mV at tt, and the resolution at tt takes 1362 ps, because the drawn wiring adds 20 to 27 fF to every latch node. The runs and their decks are listed in doc/layout/first_layout.md, section Measured after extraction.
+The layout is mirror symmetric, so that the wiring of the two sides is equal. On the netlist that signoff extracts from it, the offset bench gives −4.64 mV at tt after a decision for Q and +1.78 mV after one for QB, and the resolution at tt takes 1400 ps, because the drawn wiring adds 20 to 27 fF to every latch node. doc/benches/benches.md gives every corner's figures, and doc/layout/first_layout.md, section Measured after extraction, lists the earlier review runs.

@@ -45,7 +45,7 @@ The review decks in doc/review were run on the netlist that this signoff run ext
 
 The residual −1.48 mV comes from the input strip, where x and y are routed as two different self-symmetric nets. A first layout that was not mirror symmetric gave an offset beyond the +100 mV end of the search window, because x coupled 2.6 fF to oy where y coupled 0.6 fF to ox.
 
-Note that both offset searches decide each probe by the sign of Q − QB at 2.03 ns, when the extracted latch has not resolved and Q and QB are both near 0.1 V. Their last probes therefore rest on differences of a few tens of microvolts.
+Note that both offset searches decide each probe by the sign of Q − QB at 2.03 ns, when the extracted latch has not resolved and Q and QB are both near 0.1 V. Their last probes therefore rest on differences of a few tens of microvolts, and −1.48 mV is not a measurement. The offset bench, which decides after a 2 ns window and checks that probes 5 mV either side are decided, gives −4.64 mV after a decision for Q and +1.78 mV after one for QB (doc/benches/benches.md).
 
 The wiring is heavy: ox and oy carry 27.2 fF each, x and y 25.5 fF, hbl and hblb 20.5 fF, pt 27.2 fF and ps 26.6 fF, against a few femtofarads of device capacitance on the schematic. The resolution time is therefore more than three times the schematic's 420 ps. The latch core spans four bands and a strap band, about 25 µm from n1 to p2, and every net has its own track in each channel and its own pair of columns.
 
