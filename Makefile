@@ -33,11 +33,12 @@ review: build
 	@test -n "$(DECK)" || { echo "make review DECK=NAME runs doc/review/NAME.sp"; exit 2; }
 	cd build/review && ngspice -b ../../doc/review/$(DECK).sp
 
-# 500 samples take about 30 min on 8 cores
+# signoff sim exits 1 while a row is missed; the histogram script then fails on any sample that
+# gives neither an offset nor the search's window error
 MC_COMMAND := signoff sim signoff/$(CELL).toml offset --corner tt --samples 500
 mc: build
 	$(BIN)/pip install -q -e '.[doc]'
-	$(MC_COMMAND)
+	$(MC_COMMAND) || echo "mc: signoff sim reports missed rows"
 	$(BIN)/python scripts/offset_histogram.py build/signoff/$(CELL).sim.offset/spec/offset doc/offset --command "$(MC_COMMAND)"
 
 png: build

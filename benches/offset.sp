@@ -1,6 +1,5 @@
 * sa_cache_bank input offset: bisection after a decision for q and after one for qb
-.param vcm={vdd-0.025} vid=0.0123 vprev=0.05 twin=2n
-.param tstop={2.1n+twin+20p}
+.param vcm={vdd-0.025} vid=0 vprev=0.05
 
 * en driver: a forcing cycle of the 2 ns bench period, then the probe, decided at the window's end
 vdrv vdrv 0 {vdd}

@@ -13,7 +13,7 @@ Two commands do all of the set-up on a fresh Debian machine and then run the wor
 
 The last line that `make test` prints is the verdict of `signoff run`. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands as a row on the open-items list, signoff/pending, with its reason and its best figure so far, so the block is not signed off yet. `SIGNOFF FAIL` means that a check failed that the list does not hold. The full report is build/signoff/sa_cache_bank/report.json, and `.ci/run` prints the open items after the verdict.
 
-Other targets: `make cells` copies the netlist just built into cells/, which signoff compares with a fresh build. `make review DECK=NAME` runs the ngspice deck doc/review/NAME.sp. `make png` draws doc/layout/sa_cache_bank.png with KLayout. `make mc` runs the offset bench on 500 mismatch samples at tt (`signoff sim signoff/sa_cache_bank.toml offset --corner tt --samples 500`, about an hour on 5 cores), installs matplotlib into .venv, and writes the histogram and the sigma with its 95 % interval to doc/offset/.
+Other targets: `make cells` copies the netlist just built into cells/, which signoff compares with a fresh build. `make review DECK=NAME` runs the ngspice deck doc/review/NAME.sp. `make png` draws doc/layout/sa_cache_bank.png with KLayout. `make mc` runs the offset bench on 500 mismatch samples at tt (`signoff sim signoff/sa_cache_bank.toml offset --corner tt --samples 500`, 37 minutes on 5 cores for the first layout), installs matplotlib into .venv, and writes the histogram and the sigma with its 95 % interval to doc/offset/.
 
 ## Benches
 

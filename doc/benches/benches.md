@@ -53,6 +53,8 @@ These figures come from ngspice 45 on 2026-12-25, on the first layout (1339.6 µ
 
 The offset at tt without mismatch is −4.64 mV after a decision for Q and +1.78 mV after one for QB, so offset_mv is −4.64 mV and history_mv is −6.42 mV. The forcing decision ends when EN falls after 1 ns, with Q − QB at only about ±0.1 V on this layout, and a staircase of 2 ns decisions that end further apart gave a history of −8.0 mV (doc/benches/checks.md, section Offset). In the 40-sample Monte Carlo at tt, 6 samples put the offset beyond the ±100 mV window, and the search reported an error for each. The 34 that resolved have a mean of 19.6 mV and a sigma of 50.7 mV (95 % interval 40.9 to 66.7 mV, from `scripts/offset_histogram.py` on that run's sample folders). A zero-mean normal that leaves 6 of 40 outside ±100 mV has a sigma of 69.5 mV.
 
+`make mc` ran the same bench on 500 samples in 37 minutes on 5 cores. 65 samples fell outside the window, and the 435 that resolved have a sigma of 51.9 mV (95 % interval 48.7 to 55.6 mV), with the histogram in doc/offset/histogram.png and the table in doc/offset/monte_carlo.md. The histogram is thin within about 3 mV of zero, because offset_mv is the larger of two results that lie about 6 mV apart. On the schematic, 40 samples (`signoff sim signoff/sa_cache_bank.toml offset --corner tt --schematic --samples 40`) gave 27.4 mV, which signoff and scripts/offset_histogram.py compute alike, with no sample outside the window and a history of 0 mV without mismatch. The extraction therefore roughly doubles the first sizing's sigma.
+
 ## Run time
 
-One offset search (17 probes of 0.8 s) takes 13.6 s on the extracted netlist at tt, and a run of both searches 27.2 s (`signoff sim signoff/sa_cache_bank.toml offset --corner tt --samples 0`), against the 3 s that the plan budgets for a search. A sample whose offset lies outside the window stops after its second probe. A decide run took 4 to 5 s, or 11 to 14 s where the resolution was timed again, before the bench took the kickback from a run of its own (from the run folders' file times).
+One offset search (17 probes of 0.8 s) takes 13.6 s on the extracted netlist at tt, and a run of both searches 27.2 s (`signoff sim signoff/sa_cache_bank.toml offset --corner tt --samples 0`), against the 3 s that the plan budgets for a search. A sample whose offset lies outside the window stops after its second probe. A decide run took 4 to 5 s, or 11 to 14 s where the resolution was timed again, before the bench took the kickback from a run of its own (from the run folders' file times). On a clean clone restricted to 2 cores (`taskset -c 5,6 bash .ci/run`), the whole CI run took 655 s: 96 s of pytest, of which the bench tests take about 80 s, 29 s of DRC and 545 s for signoff's spec check, which runs the offset bench on the nominal circuit and 40 samples and the decide bench at 16 points.
