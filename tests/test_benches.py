@@ -64,21 +64,31 @@ def test_balanced_offset_resolves(project):
     assert len(run.measured("history")) == 1
 
 
-def test_planted_offset_inside_window_is_found(project):
-    plant(project, "offset_planted_30mv.patch")
+@pytest.mark.parametrize("planted", [30, 99])
+def test_planted_offset_inside_window_is_found(project, planted):
+    plant(project, f"offset_planted_{planted}mv.patch")
     run = simulate(project, "offset")
     assert "error" not in run.stdout.lower(), run.stdout
     [offset_mv] = run.figure("offset", "offset_mv")
-    assert float(offset_mv) == pytest.approx(30, abs=0.05)
+    assert float(offset_mv) == pytest.approx(planted, abs=0.05)
 
 
-def test_planted_offset_outside_window_fails(project):
-    plant(project, "offset_planted_120mv.patch")
+@pytest.mark.parametrize("planted", [101, 120])
+def test_planted_offset_outside_window_fails(project, planted):
+    plant(project, f"offset_planted_{planted}mv.patch")
     run = simulate(project, "offset")
     assert run.returncode != 0
     assert "error: both ends of the +-100 mV window decide the same way" in run.stdout, run.stdout
     assert run.figure("offset", "offset_mv") == []
     assert run.measured("systematic_offset") == run.measured("history") == []
+
+
+def test_window_too_short_for_the_5mv_probes_fails(project):
+    plant(project, "offset_short_window.patch")
+    run = simulate(project, "offset")
+    assert run.returncode != 0
+    assert re.search(r"error: 5 mV (above|below) the offset", run.stdout), run.stdout
+    assert run.figure("offset", "offset_mv") == []
 
 
 @pytest.mark.parametrize("case", ["offset_sep_meas_deleted.patch", "offset_sep_meas_wrong_node.patch"])
