@@ -89,7 +89,7 @@ Findings of the first review
      - One schematic offset search took 8.8 s, a 40-sample Monte Carlo is 640 transients, and the CI budget left out sizing, gradient and fault runs.
      - medium
      - Sizing outside CI with a committed result; searches of 3 s or less; a CI budget on 2 cores that counts every run.
-     - .ci/run prints the time of the whole run. On a clean clone restricted to 2 cores it took 655 s with every bench, 545 s of it in the spec check; doc/benches/benches.md, section Run time, gives the time per bench. One offset search takes 13.6 s on the first layout against the 3 s budget, and stands on signoff/pending (lilcent:budgets:offset_search).
+     - .ci/run prints the time of the whole run. On a clean clone restricted to 2 cores it took 692 s with every bench, 551 s of it in the spec check; doc/benches/benches.md, section Run time, gives the time per bench. One offset search takes 13.6 s on the first layout against the 3 s budget, and stands on signoff/pending (lilcent:budgets:offset_search).
 
 Cases of the second review
 --------------------------

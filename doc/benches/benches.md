@@ -57,4 +57,4 @@ The offset at tt without mismatch is −4.64 mV after a decision for Q and +1.78
 
 ## Run time
 
-One offset search (17 probes of 0.8 s) takes 13.6 s on the extracted netlist at tt, and a run of both searches 27.2 s (`signoff sim signoff/sa_cache_bank.toml offset --corner tt --samples 0`), against the 3 s that the plan budgets for a search. A sample whose offset lies outside the window stops after its second probe. A decide run took 4 to 5 s, or 11 to 14 s where the resolution was timed again, before the bench took the kickback from a run of its own (from the run folders' file times). On a clean clone restricted to 2 cores (`taskset -c 5,6 bash .ci/run`), the whole CI run took 655 s: 96 s of pytest, of which the bench tests take about 80 s, 29 s of DRC and 545 s for signoff's spec check, which runs the offset bench on the nominal circuit and 40 samples and the decide bench at 16 points.
+One offset search (17 probes of 0.8 s) takes 13.6 s on the extracted netlist at tt, and a run of both searches 27.2 s (`signoff sim signoff/sa_cache_bank.toml offset --corner tt --samples 0`), against the 3 s that the plan budgets for a search. A sample whose offset lies outside the window stops after its second probe. A decide run took 4 to 5 s, or 11 to 14 s where the resolution was timed again, before the bench took the kickback from a run of its own (from the run folders' file times). On a clean clone restricted to 2 cores (`taskset -c 0,1 bash .ci/run`), the whole CI run took 692 s: 126 s of pytest, most of it in tests/test_benches.py, 30 s of DRC and 551 s for signoff's spec check, which runs the offset bench on the nominal circuit and 40 samples and the decide bench at 16 points. On all 8 cores it took 299 s.
