@@ -1,28 +1,6 @@
 * shared by resolution_step_extracted.sp and resolution_step_schematic.sp
 .param vdd=1.2 cbl=64f cload=10f
-.param vid=0.05 tedge=30p hold_en=1n
-.param bl_now={vdd-max(-vid,0)} blb_now={vdd-max(vid,0)}
-.param bl_before={vdd-max(vid,0)} blb_before={vdd-max(-vid,0)}
-
-* decide bench circuit
-vdrv vdrv 0 {vdd}
-vin enb0 0 pwl 0 {vdd} 0.2n {vdd} {0.2n+tedge} 0 1.2n 0 {1.2n+tedge} {vdd} 2.2n {vdd} {2.2n+tedge} 0 {2.2n+hold_en} 0 {2.2n+hold_en+tedge} {vdd}
-xdn endrv enb0 0 0 sg13_lv_nmos w=2u l=0.13u
-xdp endrv enb0 vdrv vdrv sg13_lv_pmos w=4u l=0.13u
-ven endrv en 0
-vbl blset 0 pwl 0 {bl_before} 1.2n {bl_before} 1.23n {bl_now}
-vblb blbset 0 pwl 0 {blb_before} 1.2n {blb_before} 1.23n {blb_now}
-* the bitlines stay on their sources, as in the bench's timing run
-vhold hold 0 1
-sbl blset bl hold 0 release
-sblb blbset blb hold 0 release
-.model release sw vt=0.5 vh=0.1 ron=10 roff=1e15
-cbl bl 0 {cbl}
-cblb blb 0 {cbl}
-vdd vdd 0 {vdd}
-xdut vdd 0 en bl blb q qb sa_cache_bank
-cq q 0 {cload}
-cqb qb 0 {cload}
+.include ../../benches/decide_circuit.inc
 
 .control
 set num_threads=1
@@ -30,6 +8,9 @@ set rndseed=1
 
 * a failed measure leaves this value
 let in_period = -1
+
+* the bitlines stay on their sources, as in the bench's energy and timing run
+alterparam float_at = 10n
 
 foreach v 0.05 -0.05
   if $v > 0

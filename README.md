@@ -56,7 +56,7 @@ Generated files name their generator and their sources by file name and SHA-256 
 | lilcent/ | the Python package: spec, pattern, circuit, netlist, devices, layout, kit includes, command line |
 | specs/ | one YAML spec per use and its sizes |
 | cells/ | committed netlists, each naming its generator on its first line |
-| benches/ | the sign-off testbenches |
+| benches/ | the sign-off testbenches and the decide bench's circuit, which the review checks include |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the open-items list (pending) |
 | tests/ | the pytest suite, with the inputs it writes in tests/cases |
 | scripts/ | the layout picture and the Monte Carlo histogram |

@@ -2,7 +2,7 @@
 
 The decide bench measures resolution, energy and kickback on one decision, in a 2 ns period with EN high for 1 ns after a decision of the opposite polarity. It runs that decision twice, once with the bitlines floating for the kickback and once with them held at their levels for the resolution and the energy. The offset bench finds the offset by bisection, once after a forcing decision for Q and once after one for QB. Each kind of figure was compared once with a hand calculation or with a second simulation, at tt and without mismatch, closely enough to show a factor of 2, a swapped edge or a swapped sense. No such error was found. The comparisons did show where the first layout's slow latch changes what a figure means, and those cases are described with each check.
 
-Every run used ngspice 45 with the kit's typical models at 27 °C. The extracted netlist is the one that `signoff run signoff/sa_cache_bank.toml --only lvs,pex` extracts from the first layout. The schematic is cells/sa_cache_bank.spice. The decks are in doc/review and run from the repository's root with `make review DECK=NAME`. They hold a copy of the bench's circuit, and their unchanged cases repeat the bench's figures to the printed digits. Waveforms are not kept. All runs use vid = +50 mV, so Q wins the measured decision, unless a row says otherwise.
+Every run used ngspice 45 with the kit's typical models at 27 °C. The extracted netlist is the one that `signoff run signoff/sa_cache_bank.toml --only lvs,pex` extracts from the first layout. The schematic is cells/sa_cache_bank.spice. The decks are in doc/review and run from the repository's root with `make review DECK=NAME`. The energy and resolution decks include the bench's own circuit, benches/decide_circuit.inc. The kickback decks hold a copy of it with clamps and probes added. The unchanged cases of every deck repeat the bench's figures to the printed digits. Waveforms are not kept. All runs use vid = +50 mV, so Q wins the measured decision, unless a row says otherwise.
 
 ## Energy
 
