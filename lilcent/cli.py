@@ -4,12 +4,12 @@ import sys
 from pathlib import Path
 
 from . import circuit as circuit_module
-from . import devices, environment, layout, netlist, review, spec, stage, tech
+from . import devices, environment, layout, netlist, review, spec, stage, strips, tech
 
 STEPS = ("netlist", "devices", "place", "review")
 PROGRAMS = {"devices": "klayout", "review": "ngspice"}
 ERRORS = (spec.SpecError, environment.SetupError, stage.FolderError, tech.TechError, devices.DevicesError,
-          layout.LayoutError, review.ReviewError)
+          layout.LayoutError, review.ReviewError, strips.StripError)
 
 
 def outputs(cell, step):
