@@ -127,13 +127,13 @@ def _pmos_rows(parts):
     second_latch = _exchanged(latch, "latch_p_2", swap)
     second = _mirror_row("latch_p_2", "pmos", "well", second_latch, [_exchanged(precharge, "precharge_2", swap)], swap)
     switch = _centre("switch", ["M12", "M13"], devices, sizes, pair="switch")
-    return [first, second, Row("switch", "pmos", "mirror", "well", [switch])]
+    return [Row("switch", "pmos", "mirror", "well", [switch]), first, second]
 
 
 def _generator_rows(parts):
     devices, sizes = parts["devices"], parts["sizes"]
     rows = []
-    for kind, region in (("nmos", "ring"), ("pmos", "well")):
+    for kind, region in (("pmos", "well"), ("nmos", "open")):
         groups = {}
         for name, members in parts["singles"].items():
             if name == "tail" or sizes[name].type != kind:
@@ -148,7 +148,6 @@ def _generator_rows(parts):
 
 
 def rows(parts, patterns, spec):
-    """Every row of the block from bottom to top: the guard-ring rows, then the well rows; the generator's
-    two rows meet at the well's edge, so its nets stay short."""
-    nmos_generator, pmos_generator = _generator_rows(parts)
-    return _nmos_rows(parts, patterns, spec) + [nmos_generator, pmos_generator] + _pmos_rows(parts)
+    """Every row of the block from bottom to top: the guard-ring rows, the well rows, then the generator's
+    nmos row above the well; the ports leave at the top edge, next to the switches and the generator."""
+    return _nmos_rows(parts, patterns, spec) + _pmos_rows(parts) + _generator_rows(parts)

@@ -9,8 +9,9 @@ VIA_REACH = 0.145
 GATE_FIRST = 0.38
 DIFFUSION_FIRST = 0.15
 RAILS = ("VSS", "VDD")
+QUIET = ("hbl", "hblb")
 PRIORITY = ("x", "y", "ox", "oy", "hbl", "hblb", "tail", "pt", "ps", "Q", "QB", "BL", "BLB")
-PORT_EDGES = {"BL": "bottom", "BLB": "bottom", "EN": "bottom", "Q": "top", "QB": "top"}
+PORT_EDGES = {"BL": "top", "BLB": "top", "EN": "top", "Q": "top", "QB": "top"}
 
 
 class RouteError(Exception):
@@ -244,6 +245,10 @@ def assign_columns(pins, rows, swap, direct):
             places = (x,)
         for x in places:
             taken.setdefault(snap(x), []).append(span)
+            if net in QUIET:
+                # a floating hold node keeps its neighbouring slots empty, so no moving net runs beside it
+                for side in (-COLUMN, COLUMN):
+                    taken.setdefault(snap(x + side), []).append(span)
     return columns, spans
 
 
@@ -458,7 +463,7 @@ def route(rows, variant_of, swap):
         offset = GATE_FIRST + LEVEL * track.level if kind == "g" else -DIFFUSION_FIRST - LEVEL * track.level
         track.y = snap(tops[row] + offset)
     half = max(sides.get("ring", 0) + RING, sides.get("well", 0) + RING + 0.31, sides.get("open", 0),
-               max((abs(x) for xs in columns.values() for x in xs), default=0) + 0.3,
+               max((abs(x) for xs in columns.values() for x in xs), default=0) + 0.7,
                max(abs(end) for track in tracks for end in (track.x0, track.x1)) + VIA_REACH + 0.1) + 0.1
     routing = Routing(placed, pins, ties, columns, tracks, tops, places, sides, height, snap(half))
     routing.spans = spans
@@ -653,16 +658,38 @@ def ring_shapes(routing):
     if not well:
         return shapes
     shapes += _tap(-side - RING, well[1], side + RING, well[1] + RING, True, "VSS", True, 0.55)
-    top = routing.separators[max(routing.separators)]
-    if top[0] != "top":
-        raise RouteError("the well has no VDD rail above it")
     outer = routing.sides["well"]
     n_low = well[2] - RING
     shapes += _tap(-outer - RING, n_low, outer + RING, well[2], False, "VDD", True, 0.55)
-    shapes += _tap(-half, top[1], half, top[2], False, "VDD", rail=True)
+    top = next((entry for entry in routing.separators.values() if entry[0] in ("top", "well_open")), None)
+    if top is None:
+        raise RouteError("the well has no VDD rail above it")
+    rail_top = top[1] + RAIL
+    shapes += _tap(-half, top[1], half, rail_top, False, "VDD", rail=True)
     for sign in (-1, 1):
         shapes += _tap(sign * outer, well[2] - 0.05, sign * (outer + RING), top[1] + 0.05, False, "VDD", False, 0.45)
-    shapes.append(_rect("NWell.drawing", -half, n_low - 0.31, half, routing.height))
+    well_top = routing.height if top[0] == "top" else snap(rail_top - 0.25 + 0.31)
+    shapes.append(_rect("NWell.drawing", -half, n_low - 0.31, half, well_top))
+    if top[0] == "well_open":
+        shapes += [_rect("Metal1.drawing", -half, top[2] - RAIL, half, top[2], "VSS"),
+                   _rect("Activ.drawing", -half + 0.3, well_top + 0.31, half - 0.3, top[2]),
+                   _rect("pSD.drawing", -half + 0.2, well_top + 0.21, half - 0.2, top[2] + 0.1)]
+        shapes += [_square("Cont.drawing", x, snap((well_top + 0.31 + top[2]) / 2), 0.16)
+                   for x in _contacts(-half + 0.45, half - 0.45, 0)]
+        shapes += _edge_straps(half, [snap((bottom[1] + bottom[2]) / 2), snap(top[2] - RAIL / 2)])
+    return shapes
+
+
+def _edge_straps(half, points):
+    """Metal3 at both edges of the block joining the VSS rails, which the well would otherwise leave
+    joined only through the substrate."""
+    shapes = []
+    for sign in (-1, 1):
+        x = sign * (half - 0.2)
+        shapes.append(_rect("Metal3.drawing", x - 0.1, min(points) - 0.2, x + 0.1, max(points) + 0.2, "VSS"))
+        for y in points:
+            shapes += [_square("Via1.drawing", x, y, 0.19, "VSS"), _square("Metal2.drawing", x, y, 0.4, "VSS"),
+                       _square("Via2.drawing", x, y, 0.19, "VSS")]
     return shapes
 
 
@@ -693,7 +720,7 @@ def label_shapes(routing, labelled):
             labels.append(("Metal2.text", net, x, port_y(routing, edge)))
     half = routing.half_width
     labels.append(("Metal1.text", "VSS", snap(-half + 0.6), snap(sum(routing.separators[0][1:]) / 2)))
-    top = routing.separators.get(max(routing.separators))
-    if top and top[0] == "top":
-        labels.append(("Metal1.text", "VDD", snap(-half + 0.6), snap((top[1] + top[2]) / 2)))
+    top = next((entry for entry in routing.separators.values() if entry[0] in ("top", "well_open")), None)
+    if top:
+        labels.append(("Metal1.text", "VDD", snap(-half + 0.6), snap(top[1] + RAIL / 2)))
     return labels
