@@ -142,6 +142,12 @@ def build(spec):
              "swap": dict(net=lambda n: swap_nets.get(n, n), device=lambda d: swap_devices.get(d, d))}
     bands = floorplan.rows(parts, patterns, spec)
     _name_fingers(bands, devices)
+    for device in devices.values():
+        placed = sum(1 for band in bands for segment in band.segments for finger in segment.fingers
+                     if finger.device == device.name)
+        if placed != sizes[device.size].fingers:
+            raise SpecError(f"{spec.where_size(device.size)}: the floorplan places {placed} fingers of "
+                            f"{device.name}, but the sizes give {sizes[device.size].fingers}")
     return Circuit(spec.cell, devices, pair_list, bands, sizes)
 
 

@@ -126,8 +126,8 @@ def _pmos_rows(parts):
     first = _mirror_row("latch_p_1", "pmos", "well", latch, [precharge], swap)
     second_latch = _exchanged(latch, "latch_p_2", swap)
     second = _mirror_row("latch_p_2", "pmos", "well", second_latch, [_exchanged(precharge, "precharge_2", swap)], swap)
-    switch = _centre("switch", ["M12", "M13"], devices, sizes, pair="switch")
-    return [Row("switch", "pmos", "mirror", "well", [switch]), first, second]
+    switch = _centre("switch", ["M12", "M13", "M13", "M12"], devices, sizes, pair="switch")
+    return [Row("switch", "pmos", "symmetric", "well", [switch]), first, second]
 
 
 def _generator_rows(parts):
