@@ -59,3 +59,46 @@ def place(circuit, devices_path, tech, output):
     placed.tracks = routing.tracks
     placed.columns = {net: [route.snap(x + shift) for x in xs] for net, xs in routing.columns.items()}
     return placed
+
+
+NON_CRITICAL = ("switch", "precharge_out", "precharge_xy", "hold", "inverter_n", "inverter_p")
+SHIFT_LIMIT_MV = 0.05
+
+
+def centroids(circuit, routing):
+    """Centroid of every device's fingers in um, x about the axis and y at the activ's middle."""
+    found = {}
+    for item in routing.placed:
+        y = routing.tops[item.row] - item.variant.height / 2
+        for finger in item.segment.fingers:
+            if not finger.dummy:
+                found.setdefault(finger.device, []).append((item.x(finger), y))
+    return {device: (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+            for device, points in found.items()}
+
+
+def gradient_bounds(circuit, routing, sensitivities, pitch_um, gradient_mv=1.0):
+    """Offset that a gradient of gradient_mv per pitch along x and along y can add through each
+    non-critical pair, as its sensitivity times its centroid distance, in mV."""
+    where = centroids(circuit, routing)
+    bounds = {}
+    for pair in circuit.pairs:
+        if pair.name not in NON_CRITICAL:
+            continue
+        if pair.name not in sensitivities:
+            raise LayoutError(f"no sensitivity for the {pair.name} pair")
+        (ax, ay), (bx, by) = where[pair.a.name], where[pair.b.name]
+        scale = abs(sensitivities[pair.name]) * gradient_mv / pitch_um
+        bounds[pair.name] = (scale * abs(bx - ax), scale * abs(by - ay))
+    return bounds
+
+
+def check_gradient_bounds(bounds, limit=SHIFT_LIMIT_MV):
+    """The summed bound along each direction must stay under the limit."""
+    for axis, index in (("x", 0), ("y", 1)):
+        total = sum(bound[index] for bound in bounds.values())
+        if not total < limit:
+            worst = max(bounds, key=lambda name: bounds[name][index])
+            raise LayoutError(f"non-critical pairs can add {total:.4f} mV along {axis} against {limit} mV; "
+                              f"the {worst} pair adds {bounds[worst][index]:.4f} mV")
+    return bounds

@@ -9,8 +9,8 @@ VIA_REACH = 0.145
 GATE_FIRST = 0.38
 DIFFUSION_FIRST = 0.15
 RAILS = ("VSS", "VDD")
-QUIET = ("hbl", "hblb")
-PRIORITY = ("x", "y", "ox", "oy", "hbl", "hblb", "tail", "pt", "ps", "Q", "QB", "BL", "BLB")
+QUIET = ("hbl", "hblb", "BL", "BLB")
+PRIORITY = ("x", "y", "ox", "oy", "hbl", "hblb", "BL", "BLB", "tail", "pt", "ps", "Q", "QB")
 PORT_EDGES = {"BL": "top", "BLB": "top", "EN": "top", "Q": "top", "QB": "top"}
 
 
@@ -204,7 +204,8 @@ def assign_columns(pins, rows, swap, direct):
     def free(x, span):
         if abs(x) < 1e-6 and (net in swap or mirrored_net):
             return False
-        return all(span[1] < low or high < span[0] or abs(snap(x) - other) >= COLUMN - 1e-6
+        distance = 2 * COLUMN if net in QUIET else COLUMN
+        return all(span[1] < low or high < span[0] or abs(snap(x) - other) >= distance - 1e-6
                    for other, ranges in taken.items() for low, high in ranges)
 
     def cost(net, x):
@@ -246,7 +247,7 @@ def assign_columns(pins, rows, swap, direct):
         for x in places:
             taken.setdefault(snap(x), []).append(span)
             if net in QUIET:
-                # a floating hold node keeps its neighbouring slots empty, so no moving net runs beside it
+                # a floating hold node or bitline keeps its neighbouring slots empty, so no moving net runs beside it
                 for side in (-COLUMN, COLUMN):
                     taken.setdefault(snap(x + side), []).append(span)
     return columns, spans

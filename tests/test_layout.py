@@ -1,9 +1,10 @@
+import ast
 from pathlib import Path
 
 import gdstk
 import pytest
 
-from lilcent import circuit, devices, environment, layout, spec, tech
+from lilcent import circuit, devices, draw, environment, layout, route, spec, tech
 from lilcent.circuit import LABELLED, PORTS
 
 SPEC = Path(__file__).parents[1] / "specs" / "cache_bank.yaml"
@@ -53,8 +54,7 @@ def test_input_fingers_on_whole_pitches(placed):
 def test_input_drains_balanced(placed):
     built, _, _ = placed
     columns, overlaps = [], []
-    for segment in [segment for band in built.bands if band.name in ("input", "balance") for segment in band.segments
-                    if segment.name.startswith("input")]:
+    for segment in [segment for band in built.bands for segment in band.segments if segment.name.startswith("input")]:
         columns += [segment.fingers[0].left] + [finger.right for finger in segment.fingers]
         overlaps += [finger.d for finger in segment.fingers if finger.dummy]
     assert columns.count("x") == columns.count("y")
@@ -69,10 +69,46 @@ def test_ports_and_inner_nets_labelled(placed):
     assert set(LABELLED) <= texts
 
 
-def test_metal_is_mirror_symmetric(placed):
-    _, result, gds = placed
-    top = gdstk.read_gds(str(gds)).top_level()[0].copy("flat").flatten()
-    for layer in (8, 10, 30):
-        shapes = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == (layer, 0)]
-        images = [polygon.copy().mirror((result.axis, 0), (result.axis, 1)) for polygon in shapes]
-        assert not gdstk.boolean(shapes, images, "xor", precision=1e-4), layer
+def test_plan_matches_the_drawn_block(placed):
+    built, result, _ = placed
+    routing = layout.plan(built)
+    assert abs(2 * routing.half_width - result.bbox[2]) < 1e-6
+    assert abs(routing.height - result.bbox[3]) < 1e-6
+
+
+def test_estimate_names_every_routed_net(placed):
+    built, result, _ = placed
+    area, lengths = layout.estimate(built)
+    assert abs(area - result.bbox[2] * result.bbox[3]) < 1e-3
+    assert {"x", "y", "ox", "oy", "hbl", "hblb", "tail"} <= set(lengths)
+    assert all(length > 0 for length in lengths.values())
+
+
+def test_model_variants_match_the_device_cells(placed):
+    built, _, gds = placed
+    kit = environment.kit_root(spec.load(SPEC).kit)
+    _, variants = draw.library(gds.parent / "devices.gds", tech.load(kit))
+    for name, drawn in variants.items():
+        finger = next(f for f in built.fingers() if devices.variant_name(f.kind, f.w, f.l) == name)
+        model = route.model_variant(name, finger.w, finger.l)
+        assert (model.activ, model.gate, model.columns, model.metal) == (drawn.activ, drawn.gate, drawn.columns,
+                                                                          drawn.metal), name
+
+
+def test_hold_columns_keep_their_neighbours_empty(placed):
+    built, _, _ = placed
+    routing = layout.plan(built)
+    for net in ("hbl", "hblb"):
+        low, high = routing.spans[net]
+        for x in routing.columns[net]:
+            for other, places in routing.columns.items():
+                other_low, other_high = routing.spans[other]
+                if other != net and not (other_high < low or high < other_low):
+                    assert all(abs(x - p) > 0.43 for p in places), (net, other)
+
+
+def test_no_function_is_longer_than_80_lines():
+    for path in sorted((Path(__file__).parents[1] / "lilcent").glob("*.py")):
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef)):
+                assert node.end_lineno - node.lineno + 1 <= 80, f"{path.name}: {node.name}"

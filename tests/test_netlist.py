@@ -40,6 +40,7 @@ def test_input_strip_has_end_dummies(built):
 
 def test_side_by_side_strip_needs_no_balance():
     built = circuit.build(spec.load(Path(__file__).parent / "cases" / "side_by_side.yaml"))
-    assert [band.name for band in built.bands][0] == "input"
-    fingers = next(segment for segment in built.bands[0].segments if segment.name == "input").fingers
+    segments = [segment for band in built.bands for segment in band.segments]
+    assert not any(segment.name == "input_balance" for segment in segments)
+    fingers = next(segment for segment in segments if segment.name == "input").fingers
     assert [f.left for f in fingers if f.dummy] + [f.right for f in fingers if f.dummy] == ["VSS", "tail", "tail", "VSS"]

@@ -54,10 +54,10 @@ Generated files name their generator and their sources by file name and SHA-256 
 | Path | Contents |
 |---|---|
 | lilcent/ | the Python package: spec, pattern, circuit, netlist, devices, layout, kit includes, command line |
-| specs/ | one YAML spec per use and its sizes |
+| specs/ | one YAML spec per use, its sizes and the gate-step sensitivities of its matched pairs |
 | cells/ | committed netlists, each naming its generator on its first line |
 | benches/ | the sign-off testbenches and the decide bench's circuit, which the review checks include |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the open-items list (pending) |
 | tests/ | the pytest suite, with the inputs it writes in tests/cases |
-| scripts/ | the layout picture and the Monte Carlo histogram |
-| doc/ | the amplifier's description, the benches and their checks (doc/benches), the Monte Carlo record (doc/offset), the review decks (doc/review), the layout note (doc/layout) and the design review table |
+| scripts/ | the layout picture, the Monte Carlo histogram and the pair sensitivities |
+| doc/ | the amplifier's description, the benches and their checks (doc/benches), the Monte Carlo record (doc/offset), the review decks (doc/review), the layout notes and the pair sensitivities (doc/layout) and the design review table |

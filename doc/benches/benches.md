@@ -36,6 +36,10 @@ Where the winner does not reach 90 % before the reset pulls it back, the decisio
 
 The project's row kickback_slow_en repeats the kickback at ff_hot with a 250 ps input edge (tedge), as the kickback case of L2 in "Design review of the plan" asks.
 
+## Wiring and node capacitance
+
+The wiring bench, `python -m lilcent.wiring wiring` on the extracted netlist, adds up the Cw capacitors on each of x, y, hbl, hblb, Q, QB, EN, ox and oy, and the difference between the coupling of hbl and that of hblb to tail, pt, ps and EN, and to x and y taken mirrored (hbl to x against hblb to y), with the largest as hold_coupling_diff_ff. No corner bears on these sums, so the bench has no_corners. The nodecap bench, `python -m lilcent.wiring nodes`, runs at every corner and gives the total capacitance of x, y, ox and oy in reset (EN low, BL and BLB at VDD − 25 mV) from a 1 GHz ac current into each node while every other net is held on 1 F, with the difference within each pair in percent of its mean.
+
 ## Figures of the first layout
 
 These figures come from ngspice 45 on 2026-12-25, on the first layout (1339.6 µm²): the decide rows from `signoff sim signoff/sa_cache_bank.toml decide -j 3` and the offset rows from `signoff run signoff/sa_cache_bank.toml -j 3`, both on the extracted netlist. Below ff, the decision does not finish within the enable window, so there is no energy per decision at those corners.

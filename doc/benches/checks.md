@@ -1,4 +1,4 @@
-# Checks of the offset and decide benches
+# Checks of the benches
 
 The decide bench measures resolution, energy and kickback on one decision, in a 2 ns period with EN high for 1 ns after a decision of the opposite polarity. It runs that decision twice, once with the bitlines floating for the kickback and once with them held at their levels for the resolution and the energy. The offset bench finds the offset by bisection, once after a forcing decision for Q and once after one for QB. Each kind of figure was compared once with a hand calculation or with a second simulation, at tt and without mismatch, closely enough to show a factor of 2, a swapped edge or a swapped sense. No such error was found. The comparisons did show where the first layout's slow latch changes what a figure means, and those cases are described with each check.
 
@@ -107,6 +107,31 @@ The bench runs at a 1 ps step, with the bitlines held at their levels. The schem
 | schematic | −50 mV, QB wins | 417.38 ps | 417.38 ps | 417.35 ps | 1.000 | R2, R4 |
 
 The winner is the output that the input's sign selects, Q for BL above BLB, in every run. A first version of the bench timed the decision in the run with floating bitlines. On the extracted netlist the bitlines were then only 41.5 mV apart when EN reached 10 % (split_ref), because the hold nodes, reconnected 0.47 ns after EN fell, were still settling from the opposite input of the forcing decision, and the resolution read 29 to 31 ps longer than at 50 mV. With the 250 ps EN edge, split_ref falls to 26.9 mV. The bench therefore takes the resolution and the energy from a run with the bitlines held, and lets them float only for the kickback.
+
+## Node capacitance
+
+The nodecap bench drives each of x, y, ox and oy with a 1 A ac current at 1 GHz while every other net sits on a 1 F capacitor, and takes the node's capacitance as Im(I/V)/ω. With the other nets held, the figure is the node's own total capacitance and does not depend on the frequency. If they were left free, the floating tail and the precharge devices would answer the probe, and the figure would fall as the frequency rises. Two other measurements were compared with the bench at tt on the first layout. In the first, a 5 fF capacitor to VSS was added to x, and in a second copy to oy, of the netlist that the bench had simulated. In the second, a voltage source pulls the node 10 mV down in a linear ramp while every other net is held as in the bench, and the charge that it draws during the ramp is integrated. The precharge device's share of that charge is taken out as a current that rises linearly from its value before the ramp to its settled value after it, which is 34 % of the charge with a 100 ps ramp and 5 % with a 10 ps ramp.
+
+| Run | Command |
+|---|---|
+| C1 | `signoff sim signoff/sa_cache_bank.toml nodecap` |
+| C2 | `mkdir -p build/check`, `sed '/^\.ends/i Ccheck x VSS 5f' $RUN/cells.spice > build/check/plus_x.spice`, then `SPICE_USERINIT_DIR=$PWD/build/review .venv/bin/python -m lilcent.wiring nodes --netlist build/check/plus_x.spice --header $RUN/header.spice --folder build/check/plus_x`, and the same for oy |
+| C3 | `SPICE_USERINIT_DIR=$PWD/build/review .venv/bin/python doc/review/nodecap_charge.py $RUN NODE RAMP` for each node, with RAMP 1e-10 and 1e-11 |
+| C4 | `signoff sim signoff/sa_cache_bank.toml wiring` |
+| C5 | `signoff sim signoff/sa_cache_bank.toml nodecap --schematic --corner tt --out build/signoff/check_schematic` |
+
+RUN stands for build/signoff/sa_cache_bank.sim.nodecap/spec/nodecap/tt, the folder of C1 at tt, which holds the corner's header.spice and the netlist as cells.spice. All capacitances are in fF.
+
+| Node | Wiring (C4) | Bench (C1) | With 5 fF added (C2) | Charge, 100 ps ramp (C3) | Charge, 10 ps ramp (C3) | Charge / bench |
+|---|---|---|---|---|---|---|
+| x | 25.499 | 28.929 | 33.929 | 28.951 | 28.914 | 1.0008, 0.9995 |
+| y | 25.545 | 28.975 | | 28.997 | 28.959 | 1.0008, 0.9995 |
+| ox | 27.188 | 33.492 | | 33.508 | 33.452 | 1.0005, 0.9988 |
+| oy | 27.187 | 33.492 | 38.492 | 33.507 | 33.452 | 1.0005, 0.9988 |
+
+The added capacitor raises its node by 5.000 fF and leaves the other three unchanged, so the bench's scale and its choice of node are right. The charge agrees with the bench within 0.12 % on every node, and both ramps give x 0.046 fF less than y, as the bench does (0.158 % of the node). The ox and oy figures differ by less than 0.001 fF in every method. The wiring sum on x was repeated with awk over the same cells.spice and gives 25.499 fF.
+
+On the schematic (C5), which has no wiring, x carries 4.03 fF and ox 8.08 fF, while the extracted figures less their wiring leave 3.43 fF and 6.30 fF. The extracted devices carry pre_layout = 0, which shortens the gate overlap (lov) in the kit's models and may account for the difference. It was not split further. Only tt and the reset bias, at which the bench measures, were checked.
 
 ## Not run
 
