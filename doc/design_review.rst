@@ -34,7 +34,7 @@ Findings of the first review
      - A dummy with its gate on VSS and a drain on x is not dropped by LVS, so a schematic without dummies fails LVS.
      - medium
      - Dummies are devices in the schematic; the netlist step takes the patterns and dummy counts; the drains of the input strip are balanced.
-     - tests/test_netlist.py::test_one_instance_per_dummy, LVS in every signoff run, and tests/test_layout.py::test_input_drains_balanced. The wiring of x and y is balanced by a mirror-symmetric layout (tests/test_layout.py::test_metal_is_mirror_symmetric); the extracted netlist gave −1.48 mV of systematic offset in doc/review/offset_extracted.sp.
+     - tests/test_netlist.py::test_one_instance_per_dummy, LVS in every signoff run, and tests/test_layout.py::test_input_drains_balanced. The node capacitances of x and y are compared on the extracted netlist by the nodecap bench (row node_x_y_diff_pct, finding F3 below).
    * - O5
      - The finger map could not be matched to signoff's netlist, because internal nets were unlabelled and were given generated names.
      - medium
@@ -123,3 +123,37 @@ Cases of the second review
      - already handled
      - The tail runs while EN is high; a stopped tail is allowed only with a static pull-down of the low latch node.
      - doc/review/case4_stopped_tail.sp at ff_hot with EN high for 10 us: the decision held (Q at 1.19999 V, QB at 52 uV).
+
+Findings on the compact floorplan
+---------------------------------
+
+The third table holds the findings of the review of the compact floorplan (F1 to F5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Id
+     - Finding
+     - Fix
+     - Test or run
+   * - F1
+     - An ABBA strip of the latch NMOS with shared diffusions joins x or ox to y or oy at every A to B junction.
+     - A diffusion is shared only on a common net and between fingers of one size; elsewhere the strip has a break of two pitches.
+     - tests/test_strips.py::test_shared_diffusion_between_two_nets_is_refused (both orders) and test_devices_with_no_common_net_get_a_break; the place step refuses a shared column on two nets; LVS in every signoff run.
+   * - F2
+     - A pmos dummy with its gate on VSS is on.
+     - Every dummy is off: nmos on VSS, pmos on VDD, checked for each strip when the circuit is built.
+     - tests/test_strips.py::test_pmos_dummy_tied_to_vss_is_refused, test_nmos_dummy_tied_to_vdd_is_refused and test_pmos_dummies_are_off_on_vdd.
+   * - F3
+     - One strip leaves x with more junction and dummy overlap than y.
+     - The input strip keeps its balance strip; the latch pairs are mirrored quads over two rows.
+     - The nodecap bench's rows node_x_y_diff_pct and node_ox_oy_diff_pct at every corner (doc/benches/benches.md), and tests/test_layout.py::test_input_drains_balanced.
+   * - F4
+     - The switches' channel charge sets the held input, so a mirrored switch pair apart from the axis adds a gradient shift.
+     - Every non-critical pair has coinciding centroids, and its bound (sensitivity times centroid distance) is summed under 0.05 mV along x and along y.
+     - tests/test_layout.py::test_non_critical_pairs_stay_under_their_bound with the sensitivities in specs/cache_bank.sensitivities.yaml (doc/layout/sensitivities.md); the gradient bench is a later step (sa_cache_bank:spec:gradient_shift).
+   * - F5
+     - The floating hold nodes turn a small coupling difference to a moving net into offset.
+     - The hold-node and bitline columns keep their neighbouring Metal3 slots empty.
+     - The wiring bench's row hold_coupling_diff (doc/benches/benches.md) and tests/test_layout.py::test_hold_columns_keep_their_neighbours_empty. The gate buses do not run between VSS shields yet (lilcent:floorplan:shields).

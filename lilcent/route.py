@@ -650,7 +650,8 @@ def ring_shapes(routing):
     half = routing.half_width
     shapes = []
     bottom = routing.separators[0]
-    shapes += _tap(-half, bottom[1], half, bottom[2], True, "VSS")
+    shapes.append(_rect("Metal1.drawing", -half, bottom[1], half, bottom[2], "VSS"))
+    shapes += _tap(-half + 0.2, bottom[1] + 0.1, half - 0.2, bottom[2], True, "VSS")
     well = next((entry for entry in routing.separators.values() if entry[0] == "ring_well"), None)
     ring_top = well[1] + RING if well else routing.height
     side = routing.sides["ring"]

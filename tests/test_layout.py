@@ -2,6 +2,7 @@ import ast
 from pathlib import Path
 
 import gdstk
+import yaml
 import pytest
 
 from lilcent import circuit, devices, draw, environment, layout, route, spec, tech
@@ -112,3 +113,62 @@ def test_no_function_is_longer_than_80_lines():
         for node in ast.walk(ast.parse(path.read_text())):
             if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef)):
                 assert node.end_lineno - node.lineno + 1 <= 80, f"{path.name}: {node.name}"
+
+
+def _sensitivities():
+    text = (Path(__file__).parents[1] / "specs" / "cache_bank.sensitivities.yaml").read_text()
+    return {name: entry["sensitivity"] for name, entry in yaml.safe_load(text).items()}
+
+
+def test_non_critical_pairs_stay_under_their_bound(placed):
+    built, _, _ = placed
+    bounds = layout.check_gradient_bounds(layout.gradient_bounds(built, layout.plan(built), _sensitivities(), 0.63))
+    assert set(bounds) == set(layout.NON_CRITICAL)
+    assert sum(x for x, _ in bounds.values()) < 0.05 and sum(y for _, y in bounds.values()) < 0.05
+
+
+@pytest.mark.parametrize("bounds, axis", [
+    ({"switch": (0.03, 0.0), "hold": (0.0201, 0.0)}, "x"),
+    ({"switch": (0.0, 0.0201), "hold": (0.0, 0.03)}, "y"),
+])
+def test_bound_just_past_the_limit_fails(bounds, axis):
+    with pytest.raises(layout.LayoutError, match=f"along {axis}") as error:
+        layout.check_gradient_bounds(bounds)
+    assert "the switch pair" in str(error.value) if axis == "x" else "the hold pair" in str(error.value)
+
+
+def test_bound_just_inside_the_limit_passes():
+    layout.check_gradient_bounds({"switch": (0.03, 0.0299), "hold": (0.0199, 0.02)})
+
+
+def _one_pair(a_x, b_x, a_top=1.0, b_top=1.0):
+    """A switch pair of one finger each, at a_x and b_x, with every other non-critical pair absent."""
+    from types import SimpleNamespace
+    from lilcent.circuit import Device, Pair
+    from lilcent.strips import Finger, Segment
+    variant = route.model_variant("pmos_w0p25_l0p13", 0.25, 0.13)
+    placed = []
+    for row, (name, x) in enumerate((("M12", a_x), ("M13", b_x))):
+        finger = Finger(f"{name}_1", name, "pmos", 0.25, 0.13, "ps", "a", "b", 0)
+        placed.append(route.Placed(row, Segment(name, [finger]), variant, x))
+    pair = Pair("switch", Device("M12", "switch", "BL", "ps", "hbl"), Device("M13", "switch", "BLB", "ps", "hblb"), None)
+    return SimpleNamespace(pairs=[pair]), SimpleNamespace(placed=placed, tops=[a_top, b_top])
+
+
+@pytest.mark.parametrize("a_x, b_x", [(0.0, 0.63), (0.63, 0.0)])
+def test_pair_one_pitch_apart_adds_its_sensitivity(a_x, b_x):
+    built, routing = _one_pair(a_x, b_x)
+    bounds = layout.gradient_bounds(built, routing, {"switch": 0.0493}, 0.63)
+    assert bounds["switch"][0] == pytest.approx(0.0493)
+    assert bounds["switch"][1] == pytest.approx(0.0)
+
+
+def test_pair_two_pitches_apart_in_y_doubles_the_bound():
+    built, routing = _one_pair(0.0, 0.0, 1.0, 2.26)
+    assert layout.gradient_bounds(built, routing, {"switch": 0.01}, 0.63)["switch"][1] == pytest.approx(0.02)
+
+
+def test_missing_sensitivity_fails(placed):
+    built, _, _ = placed
+    with pytest.raises(layout.LayoutError, match="no sensitivity for the"):
+        layout.gradient_bounds(built, layout.plan(built), {"switch": 0.01}, 0.63)

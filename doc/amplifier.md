@@ -16,7 +16,7 @@ While EN is low, the switches are closed, the hold nodes follow the bitlines, an
 
 ## Devices
 
-Every device is an sg13_lv_nmos or sg13_lv_pmos. Widths are per finger, as in specs/cache_bank.sizes.yaml, which holds a first sizing. The latch, precharge, switch and hold sizes come from the planning's hand sizing, and the phase generator was widened to drive its drawn wiring (doc/layout/first_layout.md).
+Every device is an sg13_lv_nmos or sg13_lv_pmos. Widths are per finger, as in specs/cache_bank.sizes.yaml, which holds a first sizing. The latch, precharge, switch, hold and phase-generator sizes come from the planning's hand sizing.
 
 | Devices | Function | Gate | Drain, source | Finger W/L (um) | Fingers each |
 |---|---|---|---|---|---|
@@ -66,4 +66,4 @@ The resolution row (250 ps) is missed at tt by the first sizing, and 144 ps of t
 
 ## Review runs on the extracted netlist
 
-The layout is mirror symmetric, so that the wiring of the two sides is equal. On the netlist that signoff extracts from it, the offset bench gives −4.64 mV at tt after a decision for Q and +1.78 mV after one for QB, and the resolution at tt takes 1400 ps, because the drawn wiring adds 20 to 27 fF to every latch node. doc/benches/benches.md gives every corner's figures, and doc/layout/first_layout.md, section Measured after extraction, lists the earlier review runs.
+The figures of the compact floorplan after extraction, against those of the first layout, are in doc/layout/floorplan.md, and doc/benches/benches.md gives every corner's figures. The schematic runs in the table above were made while the phase generator had twice the widths of the hand sizing; with the hand sizing, the decide bench on the schematic gives 427 ps at tt.
