@@ -22,14 +22,14 @@ class Row:
     segments: list = field(default_factory=list)
 
 
-def _half(name, members, devices, sizes, dummies=0, pair=""):
-    segment = strip(name, [devices[member] for member in members], sizes, dummies, pair=pair)
-    segment.side = "left"
-    return segment
-
-
 def _centre(name, members, devices, sizes, dummies=0, pair=""):
     return strip(name, [devices[member] for member in members], sizes, dummies, pair=pair)
+
+
+def _half(name, members, devices, sizes, dummies=0, pair=""):
+    segment = _centre(name, members, devices, sizes, dummies, pair)
+    segment.side = "left"
+    return segment
 
 
 def _fewest_breaks(name, members, devices, sizes):
@@ -41,10 +41,6 @@ def _fewest_breaks(name, members, devices, sizes):
         if best is None or width < best[0]:
             best = (width, segment)
     return best[1]
-
-
-def _exchange(swap_nets, swap_devices):
-    return dict(net=lambda n: swap_nets.get(n, n), device=lambda d: swap_devices.get(d, d))
 
 
 def _mirror_row(name, kind, region, centre, left, swap):

@@ -109,6 +109,7 @@ class Routing:
     sides: dict = field(default_factory=dict)
     height: float = 0.0
     half_width: float = 0.0
+    spans: dict = field(default_factory=dict)
 
 
 def arrange(rows, variant_of):
@@ -199,10 +200,9 @@ def assign_columns(pins, rows, swap, direct):
     for pin in pins:
         by_zone.setdefault((pin.net, _zone(pin)), []).append(pin.x)
     taken, columns = {}, {}
-    net, mirrored_net = None, False
 
-    def free(x, span):
-        if abs(x) < 1e-6 and (net in swap or mirrored_net):
+    def free(net, mirrored, x, span):
+        if abs(x) < 1e-6 and (net in swap or mirrored):
             return False
         distance = 2 * COLUMN if net in QUIET else COLUMN
         return all(span[1] < low or high < span[0] or abs(snap(x) - other) >= distance - 1e-6
@@ -225,25 +225,24 @@ def assign_columns(pins, rows, swap, direct):
         partner = swap.get(net)
         grid = sorted({snap(abs(pin.x)) for pin in pins if pin.net in (net, partner)} | set(coarse))
         span = spans[net]
-        mirrored_net = mirrored = any(rows[pin.row].layout != "free" for pin in pins if pin.net == net)
-        if partner and partner in needed:
+        mirrored = any(rows[pin.row].layout != "free" for pin in pins if pin.net == net)
+        paired = bool(partner) and partner in needed
+        both = paired or (mirrored and net not in PORT_EDGES)
+        if paired:
             span = (min(span[0], spans[partner][0]), max(span[1], spans[partner][1]))
-            options = [(cost(net, -c) + cost(partner, c), -c) for c in grid[1:] if free(-c, span) and free(c, span)]
-            _, x = min(options)
-            columns[net], columns[partner] = [x], [-x]
-            places = (x, -x)
-        elif mirrored and net not in PORT_EDGES:
-            options = [(cost(net, -c) + cost(net, c), -c) for c in grid[1:] if free(-c, span) and free(c, span)]
-            _, x = min(options)
-            columns[net] = [x, -x]
-            places = (x, -x)
+        if both:
+            options = [(cost(net, -c) + cost(partner if paired else net, c), -c) for c in grid[1:]
+                       if free(net, mirrored, -c, span) and free(net, mirrored, c, span)]
         else:
-            options = [(cost(net, s * c), s * c) for c in grid for s in (-1, 1) if free(s * c, span)]
-            if not options:
-                raise RouteError(f"no Metal3 column is free for {net}")
-            _, x = min(options)
-            columns[net] = [x]
-            places = (x,)
+            options = [(cost(net, s * c), s * c) for c in grid for s in (-1, 1) if free(net, mirrored, s * c, span)]
+        if not options:
+            raise RouteError(f"no Metal3 column is free for {net}")
+        _, x = min(options)
+        places = (x, -x) if both else (x,)
+        if paired:
+            columns[net], columns[partner] = [x], [-x]
+        else:
+            columns[net] = list(places)
         for x in places:
             taken.setdefault(snap(x), []).append(span)
             if net in QUIET:
@@ -275,8 +274,8 @@ def build_tracks(pins, rows, columns, direct, rail_x):
     for (zone, net), xs in sorted(by_zone.items(), key=lambda item: (item[0][0], item[0][1])):
         layout = rows[zone[0]].layout
         if net in RAILS:
-            for side, group in _sides(net, xs + [1.0, -1.0], "mirror"):
-                group = [x for x in group if x in xs]
+            # a rail reaches the ring on its own side, so a pin on the axis joins the left side
+            for side, group in (("left", [x for x in xs if x <= 0]), ("right", [x for x in xs if x > 0])):
                 if not group:
                     continue
                 edge = rail_x(zone[0]) * (-1 if side == "left" else 1)
@@ -300,7 +299,7 @@ MIN_PAD = 0.43
 
 
 def _long_enough(track):
-    """Metal2 needs 0.144 um2, so a track shorter than 0.72 um is widened about its middle."""
+    """Metal2 needs 0.144 um2, so a track shorter than MIN_TRACK is widened about its middle."""
     if track.x1 - track.x0 + 2 * VIA_REACH < MIN_TRACK:
         middle = (track.x0 + track.x1) / 2
         track.x0, track.x1 = snap(middle - MIN_TRACK / 2 + VIA_REACH), snap(middle + MIN_TRACK / 2 - VIA_REACH)
@@ -399,9 +398,8 @@ def extents(row, placed, counts, has_ties):
     }
 
 
-def stack(rows, placed, counts, ties):
+def stack(rows, found, placed, counts, ties):
     """Activ top of every row, each as low as the spacing to the row or separator below allows."""
-    found = separators(rows)
     tie_rows = {tie.row for tie in ties}
     tops, places, previous = [], {}, None
     for index in range(len(rows)):
@@ -431,7 +429,7 @@ def stack(rows, placed, counts, ties):
     return tops, places, height
 
 
-def _direct(rows, found):
+def _direct(found):
     """Rail pins of the row just above a separator reach its rail in Metal1."""
     return {(index, SEPARATORS[name][1]) for index, name in found.items()}
 
@@ -441,7 +439,7 @@ def route(rows, variant_of, swap):
     placed = arrange(rows, variant_of)
     pins, ties = collect_pins(placed)
     found = separators(rows)
-    direct = _direct(rows, found)
+    direct = _direct(found)
     columns, spans = assign_columns(pins, rows, swap, direct)
     sides = {}
     for region in ("ring", "well", "open"):
@@ -458,7 +456,7 @@ def route(rows, variant_of, swap):
 
     tracks = build_tracks(pins, rows, columns, direct, rail_x)
     counts = assign_levels(tracks, rows, swap)
-    tops, places, height = stack(rows, placed, counts, ties)
+    tops, places, height = stack(rows, found, placed, counts, ties)
     for track in tracks:
         row, kind = track.zone
         offset = GATE_FIRST + LEVEL * track.level if kind == "g" else -DIFFUSION_FIRST - LEVEL * track.level
@@ -466,9 +464,7 @@ def route(rows, variant_of, swap):
     half = max(sides.get("ring", 0) + RING, sides.get("well", 0) + RING + 0.31, sides.get("open", 0),
                max((abs(x) for xs in columns.values() for x in xs), default=0) + 0.7,
                max(abs(end) for track in tracks for end in (track.x0, track.x1)) + VIA_REACH + 0.1) + 0.1
-    routing = Routing(placed, pins, ties, columns, tracks, tops, places, sides, height, snap(half))
-    routing.spans = spans
-    return routing
+    return Routing(placed, pins, ties, columns, tracks, tops, places, sides, height, snap(half), spans)
 
 
 def wiring(routing):
@@ -517,11 +513,6 @@ def _square(layer, x, y, size, net=""):
     return _rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
 
 
-def _pad(x, y, net):
-    """Metal1 under a via, 0.01 um past it at the sides and 0.05 um at the ends."""
-    return _rect("Metal1.drawing", x - 0.105, y - VIA_REACH, x + 0.105, y + VIA_REACH, net)
-
-
 def gate_shapes(routing, item, finger, y, net):
     """Poly from the finger up to its contact at y, the contact and its Metal1 pad."""
     top = routing.tops[item.row]
@@ -540,7 +531,6 @@ def device_shapes(routing):
     """Gate contacts, dummy ties and the Metal1 from each diffusion column to its via or rail."""
     shapes = []
     levels = {(track.zone, track.net, x): track.y for track in routing.tracks for x in track.pins}
-    gate_rows = {}
     for item in routing.placed:
         top = routing.tops[item.row]
         bottom = top - item.variant.height
@@ -554,8 +544,7 @@ def device_shapes(routing):
             y = levels[((item.row, "g"), finger.g, gate)]
             shapes += gate_shapes(routing, item, finger, y, finger.g)
             shapes.append(_square("Via1.drawing", gate, y, 0.19, finger.g))
-            gate_rows.setdefault(item.row, bottom)
-        for column, (x, net) in enumerate(_columns_of(item)):
+        for x, net in _columns_of(item):
             shapes += _diffusion_shapes(routing, item, x, net, levels, bottom)
     for tie in routing.ties:
         y = snap(routing.tops[tie.row] + GATE_FIRST)
