@@ -3,7 +3,7 @@ import datetime
 import gdstk
 
 from .devices import variant_name
-from .route import Variant, snap
+from .geometry import Variant, snap
 
 
 class DrawError(Exception):
@@ -57,15 +57,15 @@ def variant_finder(variants, where):
     return variant_of
 
 
-def write(name, routing, shapes, labels, cells, tech, output):
+def write(name, routing, labels, cells, tech, output):
     """The block's GDS with its corner at the origin; returns the shift applied to the axis."""
     shift = routing.half_width
     top = gdstk.Cell(name)
     for item in routing.placed:
-        base = snap(routing.tops[item.row] - item.variant.height)
+        base = routing.levels[item.row].origin_y(item.variant)
         for finger in item.segment.fingers:
             top.add(gdstk.Reference(cells[item.variant.name], (snap(item.x(finger) + shift), base)))
-    for shape in shapes:
+    for shape in routing.canvas.shapes:
         number, datatype = tech.layer(shape.layer)
         x0, y0, x1, y1 = shape.box
         top.add(gdstk.rectangle((snap(x0 + shift), y0), (snap(x1 + shift), y1), layer=number, datatype=datatype))

@@ -1,51 +1,78 @@
 import itertools
 from dataclasses import dataclass, field
 
+from .geometry import model_variant
 from .spec import SpecError
-from .strips import Finger, Segment, mirrored, strip
-
-GAP = 0.3
+from .strips import Finger, Segment, check_shared, mirrored, strip
 
 
 @dataclass
 class Row:
     """Strips side by side on one diffusion row, placed about the block's axis.
 
-    A mirror row is its left half and that half's image with the two sides of every matched pair
-    exchanged. A symmetric row maps onto itself with its nets kept. A free row is placed as it is.
-    The region is ring (inside the p+ guard ring), well (in the NWell) or open.
+    A centre row has one segment on the axis, a split row a left half and its image with a break between
+    them; the side segments that follow come in pairs, each left one with its image. A free row is packed
+    as it is. Gates are contacted on the side named by gates, up or down.
     """
     name: str
     kind: str
-    layout: str
     region: str
+    gates: str
+    layout: str
     segments: list = field(default_factory=list)
 
 
-def _centre(name, members, devices, sizes, dummies=0, pair=""):
-    return strip(name, [devices[member] for member in members], sizes, dummies, pair=pair)
+def _orient(finger, left, right):
+    finger.left, finger.right = left, right
+    return finger
 
 
-def _half(name, members, devices, sizes, dummies=0, pair=""):
-    segment = _centre(name, members, devices, sizes, dummies, pair)
-    segment.side = "left"
+def _finger(device, sizes, position, left, right):
+    size = sizes[device.size]
+    return Finger(device.name, device.name, size.type, size.w, size.l, device.g, left, right, position)
+
+
+def _dummy(next_to, position, toward):
+    """A dummy held off on its rail, sharing the diffusion toward its neighbour."""
+    rail = next_to.body
+    left, right = (rail, toward) if position < next_to.position else (toward, rail)
+    return Finger("", "", next_to.kind, next_to.w, next_to.l, rail, left, right, position, True)
+
+
+def pair(name, device, sizes, outer, pair_name=""):
+    """Two fingers of one device sharing the inner diffusion, with outer at both ends."""
+    inner = device.s if outer == device.d else device.d
+    fingers = [_finger(device, sizes, 0, outer, inner), _finger(device, sizes, 1, inner, outer)]
+    return Segment(name, fingers, pair=pair_name)
+
+
+def single(name, device, sizes, inner_net, pair_name=""):
+    """One finger whose right side is inner_net, for a left-side segment."""
+    outer = device.s if inner_net == device.d else device.d
+    return Segment(name, [_finger(device, sizes, 0, outer, inner_net)], pair=pair_name)
+
+
+def half(name, device, sizes, outer_net, pair_name):
+    """A dummy and one finger, the finger's outer_net side shared with the dummy, for a split row's left half."""
+    inner = device.s if outer_net == device.d else device.d
+    finger = _finger(device, sizes, 0, outer_net, inner)
+    segment = Segment(name, [_dummy(finger, -1, outer_net), finger], pair=pair_name)
+    check_shared(segment)
     return segment
 
 
-def _fewest_breaks(name, members, devices, sizes):
-    """The order of members that needs the fewest diffusion breaks."""
-    best = None
-    for order in itertools.permutations(members):
-        segment = strip(name, [devices[member] for member in order], sizes)
-        width = segment.span[1] - segment.span[0]
-        if best is None or width < best[0]:
-            best = (width, segment)
-    return best[1]
+def _split(name, kind, region, gates, left, swap, sides=()):
+    segments = [left, mirrored(left, f"{left.name}_r", **swap)]
+    for side in sides:
+        segments += [side, mirrored(side, f"{side.name}_r", **swap)]
+    return Row(name, kind, region, gates, "split", segments)
 
 
-def _mirror_row(name, kind, region, centre, left, swap):
-    right = [mirrored(segment, f"{segment.name}_r", **swap) for segment in left]
-    return Row(name, kind, "mirror", region, ([centre] if centre else []) + left + right)
+def _centre(name, kind, region, gates, centre, swap, sides=()):
+    segments = [centre]
+    for side in sides:
+        segments += [side, mirrored(side, f"{side.name}_r", **swap)]
+    return Row(name, kind, region, gates, "centre", segments)
 
 
 def _exchanged(segment, name, swap):
@@ -57,93 +84,158 @@ def _exchanged(segment, name, swap):
     return Segment(name, fingers, segment.pair, segment.side)
 
 
-def _balance(strip_row, a, b, size):
-    """Both ends of an ABBAABBA strip are one drain, so its dummies load that drain alone; a strip of two
-    dummies sharing one diffusion of the other drain carries the same junction and overlap."""
-    active = [finger for finger in strip_row.fingers if not finger.dummy]
-    ends = {active[0].left, active[-1].right}
-    if ends != {a.d} and ends != {b.d}:
-        return None
-    other = b.d if ends == {a.d} else a.d
-    rail = active[0].body
-    fingers = [Finger("", "", size.type, size.w, size.l, rail, rail, other, 0, True),
-               Finger("", "", size.type, size.w, size.l, rail, other, rail, 1, True)]
-    return Segment("input_balance", fingers)
+def symmetric(segment, swap):
+    """True when the segment maps onto itself under the mirror with the two sides of every pair exchanged."""
+    image = mirrored(segment, "", **swap)
+    key = [(f.device if not f.dummy else "", f.g, f.left, f.right, f.position) for f in segment.fingers]
+    return key == [(f.device if not f.dummy else "", f.g, f.left, f.right, f.position) for f in image.fingers]
 
 
-def _check_input_balance(rows, a, b, where):
-    diffusions, overlaps = [], []
-    for row in rows:
-        for segment in row.segments:
-            if not segment.name.startswith("input"):
-                continue
-            diffusions += [segment.fingers[0].left] + [finger.right for finger in segment.fingers]
-            overlaps += [finger.right if finger.left == finger.g else finger.left
-                         for finger in segment.fingers if finger.dummy]
-    if diffusions.count(a.d) != diffusions.count(b.d) or overlaps.count(a.d) != overlaps.count(b.d):
-        raise SpecError(f"{where}: the input pattern leaves {a.d} and {b.d} with unequal diffusions or dummy loads")
+def _input_half(name, letters, devices, sizes, dummies):
+    """The left half of one input row, its outer end on dummies held off on the rail."""
+    body = strip(name, [devices[letter] for letter in letters], sizes)
+    first = body.fingers[0]
+    rail = first.body
+    extra = [Finger("", "", first.kind, first.w, first.l, rail, rail, first.left if k == 1 else rail, -k, True)
+             for k in range(dummies, 0, -1)]
+    segment = Segment(name, extra + body.fingers, pair="input")
+    check_shared(segment)
+    return segment
 
 
-def _nmos_rows(parts, patterns, spec):
-    devices, sizes, swap = parts["devices"], parts["sizes"], parts["swap"]
+def _input_rows(parts, pattern, where):
     a, b = parts["pairs"]["input"]
-    pattern = patterns["input"]
-    if len(pattern.rows) != 1:
-        raise SpecError(f"{spec.where('patterns.input')}: pattern 'input': the input pair is placed on one strip; "
-                        "use a one-row pattern")
-    if sizes["tail"].fingers % 2:
-        raise SpecError(f"{spec.where_size('tail')}: tail needs an even finger count, half on each side")
-    inputs = strip("input", [a if letter == "A" else b for letter in pattern.rows[0]], sizes,
-                   pattern.dummies, pair="input")
-    tail_left = _half("tail", ["M7"] * (sizes["tail"].fingers // 2), devices, sizes)
-    tail_row = Row("tail", "nmos", "symmetric", "ring",
-                   [tail_left, mirrored(tail_left, "tail_r")])
-    balance = _balance(inputs, a, b, sizes["input"])
-    if balance:
-        tail_row.segments.insert(0, balance)
-    hold_a, hold_b = parts["pairs"]["hold"]
-    hold = _centre("hold", [hold_a.name, hold_b.name, hold_b.name, hold_a.name], devices, sizes, pair="hold")
-    rows = [Row("hold", "nmos", "symmetric", "ring", [hold]), tail_row,
-            Row("input", "nmos", "symmetric", "ring", [inputs])]
-    _check_input_balance(rows, a, b, spec.where("patterns.input"))
-
-    latch = _centre("latch_n_1", ["M3", "M4"], devices, sizes, 1, "latch_n")
-    inverter = _half("inverter_n_1", ["M16"], devices, sizes, pair="inverter_n")
-    first = _mirror_row("latch_n_1", "nmos", "ring", latch, [inverter], swap)
-    second = _mirror_row("latch_n_2", "nmos", "ring", _centre("latch_n_2", ["M4", "M3"], devices, sizes, 1, "latch_n"),
-                         [_exchanged(inverter, "inverter_n_2", swap)], swap)
-    return rows + [first, second]
+    devices = {"A": a, "B": b}
+    if len(pattern.rows) != 2:
+        raise SpecError(f"{where}: pattern 'input' {pattern.text}: the input pair is drawn as two rows, "
+                        "each a half and its mirror image, such as BBAA/AABB")
+    rows = []
+    for index, text in enumerate(pattern.rows):
+        exchanged = text[::-1].translate(str.maketrans("AB", "BA"))
+        if len(text) % 2 or text != exchanged:
+            raise SpecError(f"{where}: pattern 'input' row {text} is not its own mirror image with A and B "
+                            f"exchanged, so it cannot be drawn as a half and its image")
+        left = _input_half(f"input_{index + 1}", text[:len(text) // 2], devices, parts["sizes"], pattern.dummies)
+        rows.append(_split(f"input_{index + 1}", "nmos", "ring", "up" if index == 0 else "down", left,
+                           parts["swap"]))
+    return rows
 
 
-def _pmos_rows(parts):
+def _hold_rows(parts):
     devices, sizes, swap = parts["devices"], parts["sizes"], parts["swap"]
-    latch = _centre("latch_p_1", ["M18", "M5", "M6", "M19"], devices, sizes, 1, "latch_p")
-    precharge = _half("precharge_1", ["M10", "M8"], devices, sizes, pair="precharge_out")
-    first = _mirror_row("latch_p_1", "pmos", "well", latch, [precharge], swap)
-    second_latch = _exchanged(latch, "latch_p_2", swap)
-    second = _mirror_row("latch_p_2", "pmos", "well", second_latch, [_exchanged(precharge, "precharge_2", swap)], swap)
-    switch = _centre("switch", ["M12", "M13", "M13", "M12"], devices, sizes, pair="switch")
-    return [Row("switch", "pmos", "symmetric", "well", [switch]), first, second]
+    switch = pair("switch", devices["M12"], sizes, "hbl", "switch")
+    hold = strip("hold", [devices[name] for name in ("M14", "M14", "M15", "M15")], sizes, pair="hold")
+    return [_split("switch", "pmos", "bitline_well", "up", switch, swap),
+            _centre("hold", "nmos", "open", "down", hold, swap)]
+
+
+def _tail(device, sizes):
+    """The tail's fingers side by side with the tail diffusion at both ends and between every other pair,
+    so that the group's one gate contact sits over a tail diffusion and every VSS diffusion is free to
+    reach the ring below."""
+    count = sizes[device.size].fingers
+    fingers = []
+    for position in range(count):
+        outer = position % 2 == 0
+        left, right = (device.d, device.s) if outer else (device.s, device.d)
+        fingers.append(_finger(device, sizes, position, left, right))
+    segment = Segment("tail", fingers)
+    check_shared(segment)
+    return segment
+
+
+def _latch_n_rows(parts):
+    devices, sizes, swap = parts["devices"], parts["sizes"], parts["swap"]
+    tail = _tail(devices["M7"], sizes)
+    first = half("latch_n_1", devices["M3"], sizes, "ox", "latch_n")
+    second = half("latch_n_2", devices["M4"], sizes, "y", "latch_n")
+    return [_centre("tail", "nmos", "ring", "down", tail, swap),
+            _split("latch_n_1", "nmos", "ring", "up", first, swap),
+            _split("latch_n_2", "nmos", "ring", "down", second, swap)]
+
+
+def _latch_p_rows(parts):
+    devices, sizes, swap = parts["devices"], parts["sizes"], parts["swap"]
+    precharge_xy = strip("precharge_xy", [devices[name] for name in ("M11", "M11", "M10", "M10")], sizes,
+                         pair="precharge_xy")
+    latch = strip("latch_p_1", [devices["M5"], devices["M6"]], sizes, 1, pair="latch_p")
+    out = single("precharge_out_1", devices["M8"], sizes, "ox", "precharge_out")
+    rows = [_centre("precharge_xy", "pmos", "well", "down", precharge_xy, swap),
+            _centre("latch_p_1", "pmos", "well", "up", latch, swap, [out]),
+            _centre("latch_p_2", "pmos", "well", "down", _exchanged(latch, "latch_p_2", swap), swap,
+                    [_exchanged(out, "precharge_out_2", swap)])]
+    inverter_p = strip("inverter_p", [devices[name] for name in ("M18", "M19", "M19", "M18")], sizes,
+                       pair="inverter_p")
+    inverter_n = strip("inverter_n", [devices[name] for name in ("M16", "M17", "M17", "M16")], sizes,
+                       pair="inverter_n")
+    return rows + [_centre("inverter_p", "pmos", "well", "up", inverter_p, swap),
+                   _centre("inverter_n", "nmos", "top", "down", inverter_n, swap)]
+
+
+GENERATOR = {"nmos": ((("M20", "M30", "M31", "M22"), ("M20", "M31", "M30", "M22")), (("M24", "M25"),), (("M28",),),
+                      (("M34",),)),
+             "pmos": ((("M21", "M27", "M26", "M32", "M33"), ("M21", "M26", "M27", "M32", "M33")), (("M23",),),
+                      (("M29", "M29", "M35"),))}
+GENERATOR_GAP = 0.21
+
+
+def _span(row, gap):
+    """Gate and diffusion x of every net in a row of segments packed side by side and centred."""
+    shapes = [model_variant("", segment.fingers[0].w, segment.fingers[0].l) for segment in row]
+    widths = [(segment.span[1] - segment.span[0]) * shape.pitch + shape.width for segment, shape in zip(row, shapes)]
+    edge = -(sum(widths) + gap * (len(widths) - 1)) / 2
+    found = {}
+    for segment, shape, width in zip(row, shapes, widths):
+        for finger in segment.fingers:
+            x = edge + (finger.position - segment.span[0]) * shape.pitch
+            for net, at in ((finger.g, x + shape.gate_centre), (finger.left, x + shape.columns[0]),
+                            (finger.right, x + shape.columns[1])):
+                found.setdefault(net, []).append(at)
+        edge += width + gap
+    return found
+
+
+def _arrangements(kind, devices, sizes):
+    """Every order of the generator's segments of one row, each segment as listed or reversed."""
+    options = []
+    for choice in GENERATOR[kind]:
+        built = []
+        for order in choice:
+            for names in (order, order[::-1]):
+                segment = strip(f"generator_{kind}", [devices[name] for name in names], sizes)
+                built.append(segment)
+        options.append(built)
+    for permutation in itertools.permutations(range(len(options))):
+        for picked in itertools.product(*(options[k] for k in permutation)):
+            yield picked
+
+
+def _cost(nmos, pmos):
+    spans = {}
+    for row in (nmos, pmos):
+        for net, xs in _span(row, GENERATOR_GAP).items():
+            spans.setdefault(net, []).extend(xs)
+    return sum(max(xs) - min(xs) for net, xs in spans.items() if net not in ("VDD", "VSS"))
 
 
 def _generator_rows(parts):
+    """The phase generator's two rows, their segments in the order and orientation that keep its nets
+    shortest, so that they route over the two rows."""
     devices, sizes = parts["devices"], parts["sizes"]
+    nmos_options = list(_arrangements("nmos", devices, sizes))
+    pmos_options = list(_arrangements("pmos", devices, sizes))
+    best = min(((_cost(n, p), k, j) for k, n in enumerate(nmos_options) for j, p in enumerate(pmos_options)))
     rows = []
-    for kind, region in (("pmos", "well"), ("nmos", "open")):
-        groups = {}
-        for name, members in parts["singles"].items():
-            if name == "tail" or sizes[name].type != kind:
-                continue
-            size = sizes[name]
-            groups.setdefault((size.w, size.l), []).extend(
-                device.name for device in members for _ in range(size.fingers))
-        segments = [_fewest_breaks(f"gen_{kind}_{k}", members, devices, sizes)
-                    for k, (_, members) in enumerate(sorted(groups.items()))]
-        rows.append(Row(f"gen_{kind}", kind, "free", region, segments))
+    for kind, region, gates, picked in (("nmos", "top", "up", nmos_options[best[1]]),
+                                        ("pmos", "generator_well", "down", pmos_options[best[2]])):
+        segments = [Segment(f"generator_{kind}_{k}", segment.fingers, segment.pair)
+                    for k, segment in enumerate(picked)]
+        rows.append(Row(f"generator_{kind}", kind, region, gates, "free", segments))
     return rows
 
 
 def rows(parts, patterns, spec):
-    """Every row of the block from bottom to top: the guard-ring rows, the well rows, then the generator's
-    nmos row above the well; the ports leave at the top edge, next to the switches and the generator."""
-    return _nmos_rows(parts, patterns, spec) + _pmos_rows(parts) + _generator_rows(parts)
+    """Every row of the block from the bitline edge to the output edge."""
+    where = spec.where("patterns.input")
+    return (_hold_rows(parts) + _latch_n_rows(parts)[:1] + _input_rows(parts, patterns["input"], where)
+            + _latch_n_rows(parts)[1:] + _latch_p_rows(parts) + _generator_rows(parts))

@@ -1,8 +1,10 @@
 from dataclasses import dataclass, field
 
-from . import draw, route
-from .circuit import LABELLED
+from . import draw, ports, route
+from .canvas import CanvasError
 from .devices import variant_name
+from .geometry import GeometryError, Rules, model_variant, snap
+from .place import PlaceError
 
 
 class LayoutError(Exception):
@@ -13,8 +15,6 @@ class LayoutError(Exception):
 class Placed:
     """What the place step drew, for reports and tests; x is measured from the block's left edge."""
     fingers: list = field(default_factory=list)
-    tracks: list = field(default_factory=list)
-    columns: dict = field(default_factory=dict)
     bbox: tuple = ()
     axis: float = 0.0
     wiring: dict = field(default_factory=dict)
@@ -22,42 +22,39 @@ class Placed:
 
 def _model(segment):
     finger = segment.fingers[0]
-    return route.model_variant(variant_name(finger.kind, finger.w, finger.l), finger.w, finger.l)
+    return model_variant(variant_name(finger.kind, finger.w, finger.l), finger.w, finger.l)
 
 
-def plan(circuit, variant_of=_model):
+def plan(circuit, rules, variant_of=_model):
     """Route the block without drawing it; with the default, the device geometry is the PCell's as
     modelled, so a sizing that has no device cells yet can be planned."""
     try:
-        return route.route(circuit.bands, variant_of, circuit.swap)
-    except route.RouteError as error:
+        routing = route.build(circuit.bands, variant_of, rules)
+        ports.build(routing)
+    except (route.RouteError, PlaceError, CanvasError, GeometryError) as error:
         raise LayoutError(str(error)) from None
+    return routing
 
 
-def estimate(circuit):
-    """Area in um2 and drawn Metal2 and Metal3 length in um per net, for a candidate sizing."""
-    routing = plan(circuit)
-    return 2 * routing.half_width * routing.height, route.wiring(routing)
+def estimate(circuit, rules):
+    """Area in um2 and drawn length in um per net and metal, for a candidate sizing."""
+    routing = plan(circuit, rules)
+    return 2 * routing.half_width * routing.height, ports.lengths(routing)
 
 
 def place(circuit, devices_path, tech, output):
     """Place, route and draw the block into output; the block is built about its axis."""
     try:
         cells, variants = draw.library(devices_path, tech)
-        routing = plan(circuit, draw.variant_finder(variants, devices_path))
-        shapes = (route.device_shapes(routing) + route.wire_shapes(routing) + route.ring_shapes(routing)
-                  + route.implant_shapes(routing, circuit.bands))
-        labels = route.label_shapes(routing, LABELLED)
-        shift = draw.write(circuit.cell, routing, shapes, labels, cells, tech, output)
-    except (route.RouteError, draw.DrawError) as error:
+        routing = plan(circuit, Rules.from_tech(tech), draw.variant_finder(variants, devices_path))
+        shift = draw.write(circuit.cell, routing, routing.labels, cells, tech, output)
+    except draw.DrawError as error:
         raise LayoutError(str(error)) from None
-    placed = Placed(axis=shift, bbox=(0.0, 0.0, route.snap(2 * shift), routing.height), wiring=route.wiring(routing))
+    placed = Placed(axis=shift, bbox=(0.0, 0.0, snap(2 * shift), routing.height), wiring=ports.lengths(routing))
     for item in routing.placed:
         for finger in item.segment.fingers:
             placed.fingers.append((circuit.bands[item.row].name, item.segment.name, finger,
-                                   route.snap(item.x(finger) + shift)))
-    placed.tracks = routing.tracks
-    placed.columns = {net: [route.snap(x + shift) for x in xs] for net, xs in routing.columns.items()}
+                                   snap(item.x(finger) + shift)))
     return placed
 
 
@@ -69,7 +66,8 @@ def centroids(circuit, routing):
     """Centroid of every device's fingers in um, x about the axis and y at the activ's middle."""
     found = {}
     for item in routing.placed:
-        y = routing.tops[item.row] - item.variant.height / 2
+        base = routing.levels[item.row].origin_y(item.variant)
+        y = base + item.variant.height / 2
         for finger in item.segment.fingers:
             if not finger.dummy:
                 found.setdefault(finger.device, []).append((item.x(finger), y))

@@ -1,4 +1,9 @@
+import math
 from dataclasses import dataclass, replace
+
+from .geometry import model_variant
+
+ACTIV_SPACE = 0.21
 
 
 class StripError(Exception):
@@ -49,6 +54,13 @@ def _orient(device, left):
     return None
 
 
+def break_positions(size, activ_space=ACTIV_SPACE):
+    """Positions from a finger to the next one across a diffusion break: the activ gap must reach the
+    spacing rule, and the count is rounded up so that every finger stays on a whole pitch."""
+    variant = model_variant("", size.w, size.l)
+    return max(2, math.ceil(round((variant.width + activ_space) / variant.pitch, 6)))
+
+
 def _lay(devices, sizes, start):
     """Fingers in order, sharing a diffusion wherever the nets and sizes allow; the first finger's drain
     faces left when start is 0."""
@@ -66,7 +78,7 @@ def _lay(devices, sizes, start):
                 # a break mirrors the finger before it, so drains face the same way on both sides
                 previous_drain = next(d.d for d in devices if d.name == previous.device)
                 left, right = (device.s, device.d) if previous.left == previous_drain else (device.d, device.s)
-                position += 2
+                position += break_positions(size)
                 breaks += 1
         count = sum(1 for finger in fingers if finger.device == device.name) + 1
         finger = Finger(f"{device.name}_{count}", device.name, size.type, size.w, size.l, device.g, left, right,

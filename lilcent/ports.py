@@ -1,0 +1,158 @@
+from . import generator, place, supplies
+from .geometry import snap
+from .route import gate_contact
+
+LABELLED = ("hbl", "hblb", "x", "y", "tail", "ox", "oy")
+PIN_HEIGHT = 0.5
+OUTPUT_SIDE = 1.2
+TRUNK_SPACE = 0.41
+P0_STACK = 2.1
+
+
+def _stack(routing, x, y, net, low, high, along="y"):
+    """Vias from metal number low to metal number high at one point, every metal between them landed
+    with its full area."""
+    routing.canvas.stack(x, y, net, low, high, along=along, alone=tuple(range(low + 1, high)))
+
+
+def outputs(routing):
+    """Q joins its two columns in Metal4 and QB turns right in Metal4; both climb over the generator in
+    Metal5, which its router leaves free, to Metal2 pins on the output edge."""
+    canvas = routing.canvas
+    low = routing.strap_centre("inverter_p")
+    high = routing.strap_centre("inverter_n")
+    jumper = snap(low + 0.4)
+    for x in (-OUTPUT_SIDE, OUTPUT_SIDE):
+        canvas.via(3, x, jumper, "Q")
+    canvas.wire("Metal4", -OUTPUT_SIDE, jumper, OUTPUT_SIDE, jumper, "Q")
+    canvas.via(3, 0.0, high, "QB")
+    canvas.wire("Metal4", 0.0, high, OUTPUT_SIDE, high, "QB")
+    pin_y = snap(routing.height - PIN_HEIGHT / 2)
+    for net, x, bottom in (("Q", -OUTPUT_SIDE, jumper), ("QB", OUTPUT_SIDE, high)):
+        canvas.via(4, x, bottom, net)
+        canvas.column(net, x, bottom, "Metal5")
+        canvas.column(net, x, pin_y, "Metal5")
+        _stack(routing, x, pin_y, net, 2, 5, along="x")
+        _pin(routing, net, x)
+    return [(-OUTPUT_SIDE, high), (0.0, high), (OUTPUT_SIDE, high)]
+
+
+def _pin(routing, net, x):
+    top = routing.height
+    routing.canvas.add("Metal2", x - 0.145, top - PIN_HEIGHT, x + 0.145, top, net)
+    routing.pins_at[net] = ("Metal2.text", x, snap(top - PIN_HEIGHT / 2))
+
+
+def trunks(routing, leaving):
+    """pt runs down the axis in Metal5 to every tail and precharge gate; ps runs down in a Metal5 pair
+    either side of it to the switch gates."""
+    canvas = routing.canvas
+    pt_x, pt_top = leaving["pt"]
+    ps_x, ps_top = leaving["ps"]
+    _tail(canvas, pt_x, pt_top, "pt", 1)
+    canvas.via(3, pt_x, pt_top, "pt")
+    canvas.landing("Metal4", pt_x, pt_top, "pt", along="x", area=True)
+    canvas.via(4, pt_x, pt_top, "pt")
+    canvas.column("pt", pt_x, pt_top, "Metal5")
+    _tail(canvas, ps_x, ps_top, "ps", -1)
+    canvas.via(3, ps_x, ps_top, "ps")
+    canvas.wire("Metal4", min(ps_x, -TRUNK_SPACE), ps_top, TRUNK_SPACE, ps_top, "ps")
+    bus = routing.level("switch").pad()
+    for sign in (-1, 1):
+        x = sign * TRUNK_SPACE
+        canvas.via(4, x, ps_top, "ps")
+        _stack(routing, x, bus, "ps", 2, 5, along="x")
+        canvas.column("ps", x, bus, "Metal5")
+        canvas.column("ps", x, ps_top, "Metal5")
+    _pt_branches(routing, pt_x)
+
+
+def _tail(canvas, x, y, net, direction):
+    """A Metal3 landing as narrow as a column, long enough for the area rule, that runs from the via away
+    from the generator (direction 1 up, -1 down), where the router left no other wire."""
+    rules = canvas.rules
+    length = snap(rules.metal_area / rules.metal_width + 0.03)
+    near, far = y - direction * rules.pad_long / 2, y + direction * (length - rules.pad_long / 2)
+    canvas.add("Metal3", x - rules.metal_width / 2, min(near, far), x + rules.metal_width / 2, max(near, far), net)
+
+
+def _pt_branches(routing, x):
+    canvas = routing.canvas
+    tail = routing.find("tail", "gate", "pt")[0]
+    y = routing.level("tail").pad()
+    canvas.via(1, tail.x, y, "pt")
+    _stack(routing, tail.x, y, "pt", 1, 5)
+    canvas.column("pt", x, y, "Metal5")
+    pad = routing.find("precharge_xy", "gate", "pt")[0]
+    y = routing.level("precharge_xy").pad()
+    canvas.via(1, pad.x, y, "pt")
+    canvas.wire("Metal2", -P0_STACK, y, P0_STACK, y, "pt")
+    _branch(routing, [-P0_STACK, P0_STACK], y, x)
+    first, second = routing.level("latch_p_1").pad(), routing.level("latch_p_2").pad()
+    middle = snap((first + second) / 2)
+    sides = sorted({pin.x for row in ("latch_p_1", "latch_p_2") for pin in routing.find(row, "gate", "pt")})
+    for side in sides:
+        canvas.via(1, side, first, "pt")
+        canvas.via(1, side, second, "pt")
+        canvas.wire("Metal2", side, first, side, second, "pt")
+    _branch(routing, sides, middle, x)
+
+
+def _branch(routing, sides, y, trunk):
+    """Stacks from Metal2 to Metal4 at each side, a Metal4 bar between them, and a via onto the trunk."""
+    canvas = routing.canvas
+    for side in sides:
+        _stack(routing, side, y, "pt", 2, 4)
+    canvas.wire("Metal4", min(sides), y, max(sides), y, "pt")
+    canvas.via(4, trunk, y, "pt")
+    canvas.column("pt", trunk, y, "Metal5")
+
+
+def labels(routing):
+    """Each port on its pin and each inner net on a Metal2 shape of its own, in the top cell."""
+    found = []
+    shapes = routing.canvas.shapes
+    for net in LABELLED:
+        own = [shape for shape in shapes if shape.net == net and shape.layer == "Metal2.drawing"]
+        if own:
+            box = max(own, key=lambda shape: (shape.box[2] - shape.box[0]) * (shape.box[3] - shape.box[1])).box
+            found.append(("Metal2.text", net, snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)))
+    for net, (layer, x, y) in routing.pins_at.items():
+        found.append((layer, net, x, y))
+    return found
+
+
+def build(routing):
+    routing.pins_at = {}
+    for net in ("BL", "BLB"):
+        pin = routing.find("switch", "diffusion", net)[0]
+        routing.pins_at[net] = ("Metal2.text", pin.x, 0.2)
+    outputs(routing)
+    routing.canvas.draw_columns()
+    leaving = generator.route_generator(routing, {"pt": (0.0, "top"), "ps": (-2 * generator.GRID_STEP, "bottom"),
+                                                  "EN": (-2 * generator.GRID_STEP, "top")})
+    en_x, en_y = leaving["EN"]
+    routing.canvas.add("Metal2", en_x - 0.1, en_y - 0.145, en_x + 0.1, routing.height, "EN")
+    routing.pins_at["EN"] = ("Metal2.text", en_x, snap(routing.height - PIN_HEIGHT / 2))
+    trunks(routing, leaving)
+    half = routing.half_width
+    routing.pins_at["VSS"] = ("Metal1.text", snap(-half + 1.0), snap(routing.level("hold").top + place.BAR_GAP
+                                                                        + supplies.TAP / 2))
+    routing.pins_at["VDD"] = ("Metal1.text", snap(-half + 1.0), snap(routing.height - place.TOP_EDGE + 0.48
+                                                                        + supplies.TAP / 2))
+    routing.canvas.draw_columns()
+    routing.canvas.close_gaps()
+    routing.labels = labels(routing)
+
+
+def lengths(routing):
+    """Drawn length of each net on each metal, the long side of every wire, in um."""
+    found = {}
+    for shape in routing.canvas.shapes:
+        layer = shape.layer.split(".")[0]
+        if not shape.net or not layer.startswith("Metal"):
+            continue
+        x0, y0, x1, y1 = shape.box
+        found.setdefault(shape.net, {}).setdefault(layer, 0.0)
+        found[shape.net][layer] += max(x1 - x0, y1 - y0)
+    return found
