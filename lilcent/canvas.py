@@ -34,6 +34,11 @@ class Canvas:
     def landing(self, metal, x, y, net, along="y", area=False):
         """A pad of metal around a via at (x, y), long in the direction along; area makes it large enough to
         stand alone."""
+        width, height = self.landing_size(metal, along, area)
+        self.shapes.append(centred(f"{metal}.drawing", x, y, width, height, net))
+
+    def landing_size(self, metal, along="y", area=False):
+        """Width and height of the landing that landing draws."""
         rules = self.rules
         short = rules.pad_short if metal == "Metal1" else rules.metal_width
         long = rules.pad_long
@@ -41,8 +46,7 @@ class Canvas:
             needed = rules.m1_area if metal == "Metal1" else rules.metal_area
             short = rules.pad_short if metal == "Metal1" else rules.pad_long
             long = max(long, snap(needed / short + 0.01))
-        width, height = (short, long) if along == "y" else (long, short)
-        self.shapes.append(centred(f"{metal}.drawing", x, y, width, height, net))
+        return (short, long) if along == "y" else (long, short)
 
     def via(self, level, x, y, net):
         """Via number level (1 joins Metal1 and Metal2) with its two landings."""
@@ -69,9 +73,10 @@ class Canvas:
         else:
             raise CanvasError(f"{net}: wire from ({x0}, {y0}) to ({x1}, {y1}) is not straight")
 
-    def column(self, net, x, y, layer="Metal3"):
-        """Grow the column of net at x to reach y; drawn by draw_columns."""
-        key = (net, snap(x), layer)
+    def column(self, net, x, y, layer="Metal3", run=""):
+        """Grow the column of net at x to reach y; drawn by draw_columns. Landings of one net at one x
+        with different run names grow separate columns."""
+        key = (net, snap(x), layer, run)
         if key in self.drawn and not self.drawn[key][0] <= y <= self.drawn[key][1]:
             raise CanvasError(f"the {layer} column of {net} at x = {x} was drawn before it reached y = {y}")
         column = self.columns.get(key)

@@ -164,12 +164,12 @@ def _latch_p_rows(parts):
             _centre("latch_p_1", "pmos", "well", "up", latch, swap, [out]),
             _centre("latch_p_2", "pmos", "well", "down", _exchanged(latch, "latch_p_2", swap), swap,
                     [_exchanged(out, "precharge_out_2", swap)])]
-    inverter_p = strip("inverter_p", [devices[name] for name in ("M18", "M19", "M19", "M18")], sizes,
-                       pair="inverter_p")
-    inverter_n = strip("inverter_n", [devices[name] for name in ("M16", "M17", "M17", "M16")], sizes,
-                       pair="inverter_n")
-    return rows + [_centre("inverter_p", "pmos", "well", "up", inverter_p, swap),
-                   _centre("inverter_n", "nmos", "top", "down", inverter_n, swap)]
+    # each inverter row is a half and its image: ox drives the left pair and oy the right, so that the two
+    # latch outputs see the same load and the same neighbours
+    inverter_p = pair("inverter_p", devices["M18"], sizes, "VDD", "inverter_p")
+    inverter_n = pair("inverter_n", devices["M16"], sizes, "VSS", "inverter_n")
+    return rows + [_split("inverter_p", "pmos", "well", "up", inverter_p, swap),
+                   _split("inverter_n", "nmos", "top", "down", inverter_n, swap)]
 
 
 GENERATOR = {"nmos": ((("M20", "M30", "M31", "M22"), ("M20", "M31", "M30", "M22")), (("M24", "M25"),), (("M28",),),

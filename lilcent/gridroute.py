@@ -133,23 +133,26 @@ class Negotiation:
 
 
 def _moves(negotiation, net, state):
-    """Moves from a state; steps counts the moves made along the present layer since a via reached it.
-    A via may leave Metal3 after one segment and Metal2 or Metal4 after two steps, so that every run
-    meets its metal's area rule and no two vias of the net stand one point apart."""
+    """Moves from a state; steps counts the moves made along the present layer since a via reached it,
+    and entry is the point where that via stands on a Metal2 or Metal4 run, -1 where none does. A via may leave Metal3 after
+    one segment and Metal2 or Metal4 after two steps, so that every run meets its metal's area rule, and
+    no two vias of the net stand one point apart, in this path or in those before it."""
     routes = negotiation.routes
     grid = routes.grid
-    layer, i, level, steps = state
+    layer, i, level, steps, entry = state
     if layer in (2, 4):
         for j in (i - 1, i + 1):
             if 0 <= j < grid.count:
                 price = negotiation.price(net, near2(j, level, f"m{layer}"))
                 if price is not None:
-                    yield (layer, j, level, min(steps + 1, 2)), 1 + price
+                    yield (layer, j, level, min(steps + 1, 2), entry), 1 + price
         via = "v2" if layer == 2 else "v3"
-        if steps >= 2 and (i, level) not in routes.blocked3 and negotiation.via_allowed(net, i, level):
+        beside_entry = entry >= 0 and abs(i - entry) == 1
+        if (steps >= 2 and not beside_entry and (i, level) not in routes.blocked3
+                and negotiation.via_allowed(net, i, level)):
             price = negotiation.price(net, near_via(grid, i, level) + [(via, i, level)])
             if price is not None:
-                yield (3, i, level, 0), VIA_COST + price
+                yield (3, i, level, 0, -1), VIA_COST + price
         return
     for step in (-1, 1):
         lower = level if step == 1 else level - 1
@@ -157,13 +160,13 @@ def _moves(negotiation, net, state):
             price = negotiation.price(net, near3(grid, i, lower))
             if price is not None:
                 gap = abs(grid.levels[level + step] - grid.levels[level]) / grid.step
-                yield (3, i, level + step, 1), gap + price
+                yield (3, i, level + step, 1, -1), gap + price
     if steps < 1 or not negotiation.via_allowed(net, i, level):
         return
     for other in (2, 4):
         price = negotiation.price(net, near2(i, level, f"m{other}"))
         if price is not None:
-            yield (other, i, level, 0), VIA_COST + price
+            yield (other, i, level, 0, i), VIA_COST + price
 
 
 def _search(negotiation, net, sources, target):
@@ -195,7 +198,7 @@ def _search(negotiation, net, sources, target):
 def _uses(path):
     """The grid points one path holds: Metal2 and Metal4 points, Metal3 segments and vias."""
     used = set()
-    for (layer, i, level, _), (other, j, next_level, _) in zip(path, path[1:]):
+    for (layer, i, level, *_), (other, j, next_level, *_) in zip(path, path[1:]):
         if layer in (2, 4):
             used.add((f"m{layer}", i, level))
         if layer != other:
@@ -210,9 +213,9 @@ def _uses(path):
 def _route_net(negotiation, net, points):
     used = {("m2", i, level) for i, level in points}
     used |= {key for key, owner in negotiation.routes.held.items() if owner == net}
-    tree = {(2, *points[0], 2)}
+    tree = {(2, *points[0], 2, -1)}
     for point in points[1:]:
-        if (2, *point, 2) in tree:
+        if (2, *point, 2, -1) in tree:
             continue
         path = _search(negotiation, net, sorted(tree), point)
         if path is None:
@@ -220,7 +223,7 @@ def _route_net(negotiation, net, points):
                             f"y = {negotiation.routes.grid.levels[point[1]]}")
         used |= _uses(path)
         negotiation.vias.setdefault(net, set()).update((i, level) for kind, i, level in used if kind in ("v2", "v3"))
-        tree.update((layer, i, level, 2) for layer, i, level, _ in path)
+        tree.update((layer, i, level, 2, -1) for layer, i, level, *_ in path)
     return used
 
 

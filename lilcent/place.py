@@ -164,7 +164,7 @@ GAPS = {
     ("precharge_xy", "latch_p_1"): "supply",
     ("latch_p_1", "latch_p_2"): "gates",
     ("latch_p_2", "inverter_p"): "supply",
-    ("inverter_p", "inverter_n"): "gates",
+    ("inverter_p", "inverter_n"): "shared_gates",
     ("inverter_n", "generator_nmos"): "supply",
     ("generator_nmos", "generator_pmos"): "gates",
 }
@@ -179,6 +179,8 @@ def gap(kind, rules):
     """Activ to activ between two neighbouring rows, by what the space between them holds."""
     if kind == "gates":
         return _gate_channel(rules)
+    if kind == "shared_gates":
+        return snap(2 * PAD)
     if kind == "wide_gates":
         return snap(_gate_channel(rules) + 2 * rules.metal_pitch)
     if kind == "bar_then_gates":

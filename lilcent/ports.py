@@ -1,12 +1,10 @@
-from . import generator, place, supplies
+from . import generator, place, route, supplies
 from .geometry import snap
 from .route import gate_contact
 
 LABELLED = ("hbl", "hblb", "x", "y", "tail", "ox", "oy")
 PIN_HEIGHT = 0.5
-OUTPUT_SIDE = 1.2
 TRUNK_SPACE = 0.41
-P0_STACK = 2.1
 
 
 def _stack(routing, x, y, net, low, high, along="y"):
@@ -16,25 +14,17 @@ def _stack(routing, x, y, net, low, high, along="y"):
 
 
 def outputs(routing):
-    """Q joins its two columns in Metal4 and QB turns right in Metal4; both climb over the generator in
-    Metal5, which its router leaves free, to Metal2 pins on the output edge."""
+    """Q and QB climb from their inverter columns in Metal5, over the generator, which its router leaves
+    free of Metal5, to Metal2 pins on the output edge."""
     canvas = routing.canvas
-    low = routing.strap_centre("inverter_p")
     high = routing.strap_centre("inverter_n")
-    jumper = snap(low + 0.4)
-    for x in (-OUTPUT_SIDE, OUTPUT_SIDE):
-        canvas.via(3, x, jumper, "Q")
-    canvas.wire("Metal4", -OUTPUT_SIDE, jumper, OUTPUT_SIDE, jumper, "Q")
-    canvas.via(3, 0.0, high, "QB")
-    canvas.wire("Metal4", 0.0, high, OUTPUT_SIDE, high, "QB")
     pin_y = snap(routing.height - PIN_HEIGHT / 2)
-    for net, x, bottom in (("Q", -OUTPUT_SIDE, jumper), ("QB", OUTPUT_SIDE, high)):
-        canvas.via(4, x, bottom, net)
-        canvas.column(net, x, bottom, "Metal5")
+    for net, x in (("Q", -routing.output_side), ("QB", routing.output_side)):
+        canvas.stack(x, high, net, 3, 5, along="x", alone=(4,))
+        canvas.column(net, x, high, "Metal5")
         canvas.column(net, x, pin_y, "Metal5")
         _stack(routing, x, pin_y, net, 2, 5, along="x")
         _pin(routing, net, x)
-    return [(-OUTPUT_SIDE, high), (0.0, high), (OUTPUT_SIDE, high)]
 
 
 def _pin(routing, net, x):
@@ -83,29 +73,26 @@ def _pt_branches(routing, x):
     canvas.via(1, tail.x, y, "pt")
     _stack(routing, tail.x, y, "pt", 1, 5)
     canvas.column("pt", x, y, "Metal5")
+    # the x and y precharge gates meet the trunk by one stack on the axis; the PMOS quad's precharge gates
+    # by a Metal4 branch halfway between the quad's two latch jumpers, so that pt comes no nearer to
+    # either output
     pad = routing.find("precharge_xy", "gate", "pt")[0]
-    y = routing.level("precharge_xy").pad()
-    canvas.via(1, pad.x, y, "pt")
-    canvas.wire("Metal2", -P0_STACK, y, P0_STACK, y, "pt")
-    _branch(routing, [-P0_STACK, P0_STACK], y, x)
-    first, second = routing.level("latch_p_1").pad(), routing.level("latch_p_2").pad()
-    middle = snap((first + second) / 2)
+    low = routing.level("precharge_xy").pad()
+    canvas.via(1, pad.x, low, "pt")
+    canvas.stack(pad.x, low, "pt", 2, 4, along="x", alone=(2, 3, 4))
+    canvas.via(4, x, low, "pt")
+    canvas.column("pt", x, low, "Metal5")
+    middle = route.latch_p_middle(routing)
     sides = sorted({pin.x for row in ("latch_p_1", "latch_p_2") for pin in routing.find(row, "gate", "pt")})
+    first, second = routing.level("latch_p_1").pad(), routing.level("latch_p_2").pad()
     for side in sides:
         canvas.via(1, side, first, "pt")
         canvas.via(1, side, second, "pt")
         canvas.wire("Metal2", side, first, side, second, "pt")
-    _branch(routing, sides, middle, x)
-
-
-def _branch(routing, sides, y, trunk):
-    """Stacks from Metal2 to Metal4 at each side, a Metal4 bar between them, and a via onto the trunk."""
-    canvas = routing.canvas
-    for side in sides:
-        _stack(routing, side, y, "pt", 2, 4)
-    canvas.wire("Metal4", min(sides), y, max(sides), y, "pt")
-    canvas.via(4, trunk, y, "pt")
-    canvas.column("pt", trunk, y, "Metal5")
+        canvas.stack(side, middle, "pt", 2, 4, along="x", alone=(3,))
+    canvas.wire("Metal4", min(sides), middle, max(sides), middle, "pt")
+    canvas.via(4, x, middle, "pt")
+    canvas.column("pt", x, middle, "Metal5")
 
 
 def labels(routing):
@@ -140,6 +127,7 @@ def build(routing):
                                                                         + supplies.TAP / 2))
     routing.pins_at["VDD"] = ("Metal1.text", snap(-half + 1.0), snap(routing.height - place.TOP_EDGE + 0.48
                                                                         + supplies.TAP / 2))
+    supplies.screens(routing, routing.strap_centre("inverter_n"))
     routing.canvas.draw_columns()
     routing.canvas.close_gaps()
     routing.labels = labels(routing)

@@ -23,6 +23,7 @@ class Routing:
     height: float
     half_width: float = 0.0
     index: dict = field(default_factory=dict)
+    output_side: float = 0.0
 
     def row(self, name):
         return self.index[name]
@@ -125,7 +126,7 @@ def stub(routing, net, y, x0, x1, metal="Metal2"):
     routing.canvas.wire(metal, low, y, high, y, net)
 
 
-def join(routing, net, y, pins, column):
+def join(routing, net, y, pins, column, run=""):
     """Land each pin at y, run a Metal2 stub over them and the column's x, and drop the column there; a
     lone diffusion pin under its column gets an upright landing of full area instead of a stub."""
     if len(pins) == 1 and pins[0].kind == "diffusion" and abs(pins[0].x - column) < 1e-6:
@@ -136,7 +137,7 @@ def join(routing, net, y, pins, column):
         xs = [pin.x for pin in pins] + [column]
         stub(routing, net, y, min(xs), max(xs))
     routing.canvas.via(2, column, y, net)
-    routing.canvas.column(net, column, y)
+    routing.canvas.column(net, column, y, run=run)
 
 
 # columns of the core
@@ -253,10 +254,13 @@ def route_input(routing, columns):
         _tie(routing, row, "VSS")
 
 
-def _jumpers(routing, columns, low):
-    """Metal4 joins each of x and y between its two columns, once, where both columns pass."""
+def _jumpers(routing, columns, high):
+    """Metal4 joins each of x and y between its two columns, once, below high, where the input's columns
+    all pass both jumpers and the latch outputs' columns have not begun, so that each jumper crosses the
+    image of what the other crosses."""
     canvas = routing.canvas
-    for net, y, sign in (("x", low, 1), ("y", snap(low + canvas.rules.metal_pitch), -1)):
+    pitch = canvas.rules.metal_pitch
+    for net, y, sign in (("x", snap(high - pitch), 1), ("y", snap(high - 2 * pitch), -1)):
         inner, outer = sign * columns["x_in"], sign * columns["x_out"]
         for x in (inner, outer):
             canvas.column(net, x, y)
@@ -281,42 +285,70 @@ def route_hold_columns(routing, columns):
         canvas.wire("Metal4", inner, y, outer, y, net)
 
 
+def _gate_down(routing, row, net, column, run=""):
+    """The gate group of net in row, contacted and carried by a Metal2 stub to its column."""
+    pin = routing.find(row, "gate", net)[0]
+    x, y = gate_contact(routing, pin)
+    routing.canvas.via(1, x, y, net)
+    stub(routing, net, y, x, column)
+    routing.canvas.via(2, column, y, net)
+    routing.canvas.column(net, column, y, run=run)
+
+
+def _inner(columns, net, run):
+    """The inner column of a latch output in one quad; each quad has its own run, so the inner columns of
+    ox and oy stay within the quad and do not run beside the outer columns of the other output."""
+    return (columns["ox_in"] if net == "ox" else -columns["ox_in"]), run
+
+
 def route_latch_n(routing, columns):
     first, second = "latch_n_1", "latch_n_2"
     y_first, y_second = routing.strap_centre(first), routing.strap_centre(second)
-    for net, sign in (("ox", -1), ("oy", 1)):
+    for net in ("ox", "oy"):
         pin = routing.find(first, "diffusion", net)[0]
         join(routing, net, y_first, [pin], pin.x)
         pin = routing.find(second, "diffusion", net)[0]
-        join(routing, net, y_second, [pin], pin.x)
+        join(routing, net, y_second, [pin], pin.x, run="n")
     for net, sign in (("x", -1), ("y", 1)):
         pin = routing.find(first, "diffusion", net)[0]
         join(routing, net, y_first, [pin], pin.x)
         join(routing, net, y_second, routing.find(second, "diffusion", net), -sign * columns["x_out"])
-    for row, table in ((first, {"oy": -columns["ox_in"], "ox": columns["ox_in"]}),
-                       (second, {"ox": columns["ox_out"], "oy": -columns["ox_out"]})):
-        for net, column in table.items():
-            pin = routing.find(row, "gate", net)[0]
-            x, y = gate_contact(routing, pin)
-            routing.canvas.via(1, x, y, net)
-            stub(routing, net, y, x, column)
-            routing.canvas.via(2, column, y, net)
-            routing.canvas.column(net, column, y)
+    for net in ("ox", "oy"):
+        _gate_down(routing, first, net, *_inner(columns, net, "n"))
+        _gate_down(routing, second, net, columns["ox_out"] if net == "ox" else -columns["ox_out"])
     for row in (first, second):
         _tie(routing, row, "VSS")
 
 
-def route_latch_jumpers(routing, columns):
-    """Metal4 joins each latch output between its outer and inner columns, once, above the NMOS quad."""
+LATCH_JUMPER_GAP = 0.7
+
+
+def _quad_jumpers(routing, columns, low, run, lower):
+    """Metal4 joins each latch output between its outer column and its inner column of one quad, once,
+    the lower jumper at low and the upper one a gap of LATCH_JUMPER_GAP above it; lower names the output
+    whose jumper lies below."""
     canvas = routing.canvas
-    low = routing.strap_centre("latch_n_2")
-    for net, y, left, right in (("ox", low, columns["ox_out"], columns["ox_in"]),
-                                ("oy", snap(low + canvas.rules.metal_pitch), -columns["ox_in"], -columns["ox_out"])):
-        for x in (left, right):
-            canvas.column(net, x, y)
+    for net in ("ox", "oy"):
+        y = low if net == lower else snap(low + LATCH_JUMPER_GAP + canvas.rules.metal_width)
+        outer = columns["ox_out"] if net == "ox" else -columns["ox_out"]
+        inner, _ = _inner(columns, net, run)
+        for x, key in ((outer, ""), (inner, run)):
+            canvas.column(net, x, y, run=key)
             canvas.via(3, x, y, net)
             canvas.landing("Metal4", x, y, net, along="x")
-        canvas.wire("Metal4", left, y, right, y, net)
+        canvas.wire("Metal4", outer, y, inner, y, net)
+
+
+def route_latch_jumpers(routing, columns):
+    """The NMOS quad's jumpers lie between its two rows' straps, ox below, where they keep well away
+    from the pt stub over the quad; the PMOS quad's, drawn with its rows, put oy below, so that what one
+    output gains beside the lower jumper the other gains in the other quad."""
+    _quad_jumpers(routing, columns, routing.level("latch_n_1").pad(), "n", "ox")
+
+
+def latch_p_middle(routing):
+    """Halfway between the PMOS quad's two gate levels."""
+    return snap((routing.level("latch_p_1").pad() + routing.level("latch_p_2").pad()) / 2)
 
 
 def route_latch_p(routing, columns):
@@ -325,20 +357,18 @@ def route_latch_p(routing, columns):
     for net, sign in (("x", 1), ("y", -1)):
         join(routing, net, y, routing.find(xy, "diffusion", net), sign * columns["x_out"])
     first, second = "latch_p_1", "latch_p_2"
-    for row, table in ((first, {"ox": columns["ox_out"], "oy": -columns["ox_out"]}),
-                       (second, {"oy": -columns["ox_in"], "ox": columns["ox_in"]})):
-        y = routing.strap_centre(row)
-        for net, column in table.items():
-            join(routing, net, y, routing.find(row, "diffusion", net), column)
-    for row, table in ((first, {"oy": -columns["ox_in"], "ox": columns["ox_in"]}),
-                       (second, {"ox": columns["ox_out"], "oy": -columns["ox_out"]})):
-        for net, column in table.items():
-            pin = routing.find(row, "gate", net)[0]
-            x, y = gate_contact(routing, pin)
-            routing.canvas.via(1, x, y, net)
-            stub(routing, net, y, x, column)
-            routing.canvas.via(2, column, y, net)
-            routing.canvas.column(net, column, y)
+    for net in ("ox", "oy"):
+        outer = columns["ox_out"] if net == "ox" else -columns["ox_out"]
+        join(routing, net, routing.strap_centre(first), routing.find(first, "diffusion", net), outer)
+        inner, run = _inner(columns, net, "p")
+        join(routing, net, routing.strap_centre(second), routing.find(second, "diffusion", net), inner, run=run)
+        _gate_down(routing, first, net, inner, run)
+        _gate_down(routing, second, net, outer)
+    # the jumpers lie either side of the middle between the two gate levels, where the pt branch runs,
+    # so both see the same pt
+    half = (LATCH_JUMPER_GAP + routing.canvas.rules.metal_width) / 2
+    middle = latch_p_middle(routing)
+    _quad_jumpers(routing, columns, snap(middle - half), "p", "oy")
     for row in (first, second):
         _tie(routing, row, "VDD")
     for row in (xy, first, second):
@@ -366,59 +396,45 @@ def _contact(canvas, x, y, net):
 
 
 def route_inverters(routing, columns):
-    """The inverter rows face each other, each PMOS gate joined in poly to the NMOS gate above it; ox is
-    contacted on both of its gate lines and oy once, and each reaches its outer column by one stub."""
+    """The inverter rows face each other with their gates at one contact level between them: each PMOS
+    gate is joined in poly to the NMOS gate above it and contacted there, ox on the left pair and oy on
+    its image, and each reaches its outer column by one stub."""
     canvas = routing.canvas
     upper, lower = routing.level("inverter_n"), routing.level("inverter_p")
-    p_items = [item for item in routing.placed if item.row == routing.row("inverter_p")]
-    n_items = [item for item in routing.placed if item.row == routing.row("inverter_n")]
-    p_gates = sorted((item.gate(f), f.g) for item in p_items for f in item.segment.fingers)
-    n_gates = sorted((item.gate(f), f.g) for item in n_items for f in item.segment.fingers)
-    ox_y, oy_y = snap(lower.top + place.PAD), snap(upper.bottom - place.PAD)
-    oy_gates = [x for x, net in p_gates if net == "oy"]
-    bridge = snap(lower.top + 0.3)
-    canvas.add("GatPoly", min(oy_gates) - 0.065, bridge, max(oy_gates) + 0.065, bridge + 0.13, "")
-    top = snap(upper.bottom - 0.155)
+    p_gates = sorted((item.gate(f), f.g) for item in routing.placed if item.row == routing.row("inverter_p")
+                     for f in item.segment.fingers if not f.dummy)
+    n_gates = sorted((item.gate(f), f.g) for item in routing.placed if item.row == routing.row("inverter_n")
+                     for f in item.segment.fingers if not f.dummy)
+    y = snap((lower.top + upper.bottom) / 2)
     pad = canvas.rules.poly_pad
-    ox_xs = []
+    contacts = {"ox": [], "oy": []}
     for (px, net), (nx, other) in zip(p_gates, n_gates):
-        if net != other:
+        if net != other or net not in contacts:
             raise RouteError(f"inverter gates {net} and {other} do not line up")
-        if net == "oy":
-            _poly(canvas, px, lower.top + 0.1, px, bridge + 0.13)
-            _poly(canvas, px, bridge, nx, top + 0.1)
-            continue
-        # the contact's poly pad spans both gate lines, so the jog between them leaves no notch
-        _poly(canvas, px, lower.top + 0.1, px, ox_y)
-        canvas.add("GatPoly", min(px, nx) - pad / 2, ox_y - pad / 2, max(px, nx) + pad / 2, ox_y + pad / 2, "")
-        _poly(canvas, nx, ox_y, nx, top + 0.1)
-        _contact(canvas, px, ox_y, "ox")
-        ox_xs.append(px)
-    oy_x = min(x for x, net in n_gates if net == "oy")
-    _contact(canvas, oy_x, oy_y, "oy")
-    reach = max(abs(x) for x in ox_xs)
-    for net, y, column in (("ox", ox_y, columns["ox_out"]), ("oy", oy_y, -columns["ox_out"])):
-        stub(routing, net, y, -reach, reach)
+        _poly(canvas, px, lower.top + 0.1, px, y)
+        _poly(canvas, nx, y, nx, upper.bottom - 0.1)
+        _contact(canvas, px, y, net)
+        contacts[net] += [px, nx]
+    for net, column in (("ox", columns["ox_out"]), ("oy", -columns["ox_out"])):
+        # one poly bar spans every gate line of the net, so the jogs and contact pads leave no notch
+        xs = contacts[net]
+        canvas.add("GatPoly", min(xs) - pad / 2, y - pad / 2, max(xs) + pad / 2, y + pad / 2, "")
+        canvas.add("Metal1", min(xs) - 0.16, y - canvas.rules.pad_long / 2, max(xs) + 0.16,
+                   y + canvas.rules.pad_long / 2, net)
+        stub(routing, net, y, min(xs + [column]), max(xs + [column]))
         canvas.via(2, column, y, net)
         canvas.column(net, column, y)
-    _inverter_outputs(routing)
+    _inverter_outputs(routing, columns)
 
 
-def _inverter_outputs(routing):
-    canvas = routing.canvas
-    side = snap(routing.find("inverter_n", "diffusion", "Q")[-1].x + 0.06)
+def _inverter_outputs(routing, columns):
+    """Q leaves the left pair and QB its image on columns outside the latch outputs' columns."""
+    side = snap(abs(columns["ox_out"]) + 0.435)
     for row in ("inverter_p", "inverter_n"):
         y = routing.strap_centre(row)
-        along = "x" if routing.level(row).top - routing.level(row).bottom < 0.5 else "y"
-        for pin in routing.find(row, "diffusion", "Q"):
-            join(routing, "Q", y, [pin], side if pin.x > 0 else -side)
-        pin = routing.find(row, "diffusion", "QB")[0]
-        land(routing, pin, y, 2, alone=(2,), along=along)
-        canvas.via(2, pin.x, y, "QB")
-        canvas.column("QB", pin.x, y)
-    canvas.column("Q", -side, routing.strap_centre("inverter_p"))
-    canvas.column("Q", side, routing.strap_centre("inverter_p"))
-
+        for net, sign in (("Q", -1), ("QB", 1)):
+            join(routing, net, y, routing.find(row, "diffusion", net), sign * side)
+    routing.output_side = side
 
 
 def build(rows, variant_of, rules):

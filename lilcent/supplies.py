@@ -173,7 +173,8 @@ def rails(routing, half, ring_bottom, ring_top):
     reach = snap(_extent(routing, WELL_ROWS["generator_well"]) + canvas.rules.well_over_p - canvas.rules.well_over_tap)
     tap(canvas, -reach, top, reach, top + TAP, "VDD", False)
     canvas.add("Metal1", -half + 0.05, top, half - 0.05, top + TAP, "VDD")
-    bottom_vdd = 0.085
+    # the bottom rail's strap stands on the rail so that its Metal2 landing ends at the block's edge
+    bottom_vdd = snap(canvas.landing_size("Metal2", area=True)[1] / 2)
     canvas.add("Metal1", -half + 0.05, 0.0, half - 0.05, 0.17, "VDD")
     vss_bar = _rail_y(routing, "inverter_n", "generator_nmos")
     canvas.add("Metal1", -half + 0.05, vss_bar - TAP / 2, half - 0.05, vss_bar + TAP / 2, "VSS")
@@ -189,3 +190,36 @@ def rails(routing, half, ring_bottom, ring_top):
         canvas.stack(right, y, "VSS", 1, 3, alone=(2,))
         canvas.column("VSS", right, y)
     return top, vss_bar
+
+
+# a screen keeps this far from the Metal4 on either side; the latch jumpers, LATCH_JUMPER_GAP apart, are
+# one group and get no screen between them
+SCREEN_CLEARANCE = 0.3
+
+
+def screens(routing, below):
+    """Metal4 screens on VDD across the block in every gap between the Metal4 groups under the height
+    below that leaves room for one. Each pair of crossing jumpers lies with one jumper over the other, so
+    without a screen the lower jumper sees the Metal4 below it and the upper one the Metal4 above, and
+    the extracted coupling of ox and oy to x and pt differs by a few hundredths of a femtofarad, several
+    millivolts of offset; a screen between every two groups leaves each jumper only its own pair."""
+    canvas = routing.canvas
+    rules = canvas.rules
+    bands = []
+    for shape in sorted(canvas.shapes_on("Metal4.drawing"), key=lambda shape: shape.box[1]):
+        low, high = shape.box[1], shape.box[3]
+        if low >= below:
+            continue
+        if bands and low < bands[-1][1] + 2 * SCREEN_CLEARANCE + rules.metal_width:
+            bands[-1][1] = max(bands[-1][1], high)
+        else:
+            bands.append([low, high])
+    left = snap(-routing.half_width + EDGE_STRAP)
+    placed = []
+    for (_, top), (bottom, _) in zip(bands, bands[1:]):
+        y = snap((top + bottom) / 2)
+        canvas.wire("Metal4", left, y, -left, y, "VDD")
+        canvas.via(3, left, y, "VDD")
+        canvas.column("VDD", left, y)
+        placed.append(y)
+    return placed
