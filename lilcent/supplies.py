@@ -195,11 +195,14 @@ def rails(routing, half, ring_bottom, ring_top):
 # a screen keeps this far from the Metal4 on either side; the latch jumpers, LATCH_JUMPER_GAP apart, are
 # one group and get no screen between them
 SCREEN_CLEARANCE = 0.3
+# groups further apart than this couple too little to need a screen, and a screen across the block
+# couples to every wire under it
+SCREEN_REACH = 2.0
 
 
 def screens(routing, below):
     """Metal4 screens on VDD across the block in every gap between the Metal4 groups under the height
-    below that leaves room for one. Each pair of crossing jumpers lies with one jumper over the other, so
+    below that leaves room for one and is no wider than SCREEN_REACH. Each pair of crossing jumpers lies with one jumper over the other, so
     without a screen the lower jumper sees the Metal4 below it and the upper one the Metal4 above, and
     the extracted coupling of ox and oy to x and pt differs by a few hundredths of a femtofarad, several
     millivolts of offset; a screen between every two groups leaves each jumper only its own pair."""
@@ -217,6 +220,8 @@ def screens(routing, below):
     left = snap(-routing.half_width + EDGE_STRAP)
     placed = []
     for (_, top), (bottom, _) in zip(bands, bands[1:]):
+        if bottom - top > SCREEN_REACH:
+            continue
         y = snap((top + bottom) / 2)
         canvas.wire("Metal4", left, y, -left, y, "VDD")
         canvas.via(3, left, y, "VDD")
