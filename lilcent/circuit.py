@@ -8,6 +8,9 @@ from .strips import check_dummies
 PORTS = ("VDD", "VSS", "EN", "BL", "BLB", "Q", "QB")
 LABELLED = ("hbl", "hblb", "x", "y", "tail", "ox", "oy")
 QUAD = Pattern.parse("AB/BA", 1)
+# the floorplan's own forms: every pair but the input pair is a mirrored quad of two fingers a device, but
+# the inverters' PMOS pair, a row of ABB and its image AAB
+FORMS = {"inverter_p": Pattern(("ABBAAB",), 0)}
 
 
 @dataclass(frozen=True)
@@ -115,7 +118,7 @@ def build(spec):
         raise SpecError(f"{spec.where('patterns')}: patterns: the input pair needs a pattern")
     devices, pair_list = {}, []
     for name, (a, b) in pairs.items():
-        chosen = patterns.get(name, QUAD)
+        chosen = patterns.get(name, FORMS.get(name, QUAD))
         size = sizes[name]
         if chosen.fingers != size.fingers:
             raise SpecError(f"{spec.where('patterns.' + name)}: pattern '{name}' {chosen.text} places "
@@ -131,12 +134,13 @@ def build(spec):
         swap_devices[pair.a.name], swap_devices[pair.b.name] = pair.b.name, pair.a.name
     swap_nets = Circuit(spec.cell, devices, pair_list, [], sizes).swap
     for name in pairs:
-        if name != "input" and patterns.get(name, QUAD).rows != QUAD.rows:
-            raise SpecError(f"{spec.where('patterns.' + name)}: pair '{name}' is placed as a mirrored quad, "
-                            "so its pattern must be AB/BA")
-        if name != "input" and sizes[name].fingers != 2:
-            raise SpecError(f"{spec.where_size(name)}: {name} needs two fingers per device, as every pair "
-                            "but the input pair does")
+        form = FORMS.get(name, QUAD)
+        if name != "input" and patterns.get(name, form).rows != form.rows:
+            raise SpecError(f"{spec.where('patterns.' + name)}: pair '{name}' is placed in the floorplan's "
+                            f"own form, so its pattern must be {form.text}")
+        if name != "input" and sizes[name].fingers != form.fingers:
+            raise SpecError(f"{spec.where_size(name)}: {name} needs {form.fingers} fingers per device, as "
+                            f"its form {form.text} places")
 
     parts = {"devices": devices, "pairs": pairs, "singles": singles, "sizes": sizes,
              "swap": dict(net=lambda n: swap_nets.get(n, n), device=lambda d: swap_devices.get(d, d))}

@@ -11,7 +11,7 @@ class Row:
     """Strips side by side on one diffusion row, placed about the block's axis.
 
     A centre row has one segment on the axis, a split row a left half and its image with a break between
-    them; the side segments that follow come in pairs, each left one with its image. A free row is packed
+    them of at least break_positions positions; the side segments that follow come in pairs, each left one with its image. A free row is packed
     as it is. Gates are contacted on the side named by gates, up or down.
     """
     name: str
@@ -20,6 +20,7 @@ class Row:
     gates: str
     layout: str
     segments: list = field(default_factory=list)
+    break_positions: int = 0
 
 
 def _orient(finger, left, right):
@@ -164,12 +165,22 @@ def _latch_p_rows(parts):
             _centre("latch_p_1", "pmos", "well", "up", latch, swap, [out]),
             _centre("latch_p_2", "pmos", "well", "down", _exchanged(latch, "latch_p_2", swap), swap,
                     [_exchanged(out, "precharge_out_2", swap)])]
-    # each inverter row is a half and its image: ox drives the left pair and oy the right, so that the two
-    # latch outputs see the same load and the same neighbours
-    inverter_p = pair("inverter_p", devices["M18"], sizes, "VDD", "inverter_p")
-    inverter_n = pair("inverter_n", devices["M16"], sizes, "VSS", "inverter_n")
-    return rows + [_split("inverter_p", "pmos", "well", "up", inverter_p, swap),
-                   _split("inverter_n", "nmos", "top", "down", inverter_n, swap)]
+    return rows + _inverter_rows(devices, sizes, swap)
+
+
+def _inverter_rows(devices, sizes, swap):
+    """Each inverter row is a half and its image with ox and oy exchanged, so the latch outputs see the
+    same load and the same neighbours. The PMOS half is ABB from the outside in (A on ox) and its image
+    AAB from the axis out, three fingers a device, so both devices' fingers centre on the axis; a half of
+    two fingers of one device and its image would put the PMOS centroids three positions apart, more than
+    the gradient bound of the non-critical pairs allows. The NMOS half is AB under the PMOS row's outer
+    two positions, so its gates lie on the PMOS gates of their nets and the NMOS centroids lie one
+    position apart."""
+    inverter_p = strip("inverter_p", [devices[name] for name in ("M18", "M19", "M19")], sizes, pair="inverter_p")
+    inverter_n = strip("inverter_n", [devices[name] for name in ("M16", "M17")], sizes, pair="inverter_n")
+    n_row = _split("inverter_n", "nmos", "top", "down", inverter_n, swap)
+    n_row.break_positions = 2 * (len(inverter_p.fingers) - len(inverter_n.fingers)) + 2
+    return [_split("inverter_p", "pmos", "well", "up", inverter_p, swap), n_row]
 
 
 GENERATOR = {"nmos": ((("M20", "M30", "M31", "M22"), ("M20", "M31", "M30", "M22")), (("M24", "M25"),), (("M28",),),

@@ -1,4 +1,4 @@
-from . import gridroute
+from . import gridroute, place
 from .geometry import snap
 from .route import RouteError, gate_contact, land
 
@@ -8,16 +8,19 @@ GRID_STEP = 0.255
 
 
 def _levels(routing):
-    """Metal2 levels over the generator: one in the gap below it, the strap and pad levels of both rows,
-    one more between each row's straps and pads, and one above it."""
+    """Metal2 levels over the generator: one over the supply bar below it, the strap and pad levels of both
+    rows, one more between a row's straps and pads where they are far enough apart, and one above it."""
     rules = routing.canvas.rules
     pitch = rules.metal_pitch
     n_strap, p_strap = routing.strap_centre(ROWS[0]), routing.strap_centre(ROWS[1])
     n_pad, p_pad = routing.level(ROWS[0]).pad(), routing.level(ROWS[1]).pad()
-    below = snap((routing.level("inverter_n").top + routing.level(ROWS[0]).bottom) / 2)
+    # the level below runs over the VSS bar, clear of the inverter row's extra level
+    below = place.rail_y(routing.level("inverter_n"), routing.level(ROWS[0]))
     above = snap(p_strap + pitch + 0.065)
     fixed = [below, n_strap, n_pad, p_pad, p_strap, above]
-    extra = [snap((n_strap + n_pad) / 2), snap((p_pad + p_strap) / 2)]
+    # a row's middle level only where its straps and pads lie two pitches apart
+    extra = [snap((strap + pad) / 2) for strap, pad in ((n_strap, n_pad), (p_strap, p_pad))
+             if abs(pad - strap) >= 2 * pitch - 1e-6]
     between = int((p_pad - n_pad - 0.48) / pitch + 1e-6)
     fixed += [snap(n_pad + k * pitch) for k in range(1, between + 1)]
     levels = sorted(fixed + extra)
@@ -86,7 +89,7 @@ def _blocks(routes, grid, routing, nets):
 
 def route_generator(routing, trunks):
     """Route the generator's nets on the grid; trunks gives, for each net that leaves the generator, the
-    x of its point and whether it leaves from the lower or the upper extra level."""
+    x of its point and whether it leaves from the bottom or the top level."""
     levels, extra = _levels(routing)
     grid = _grid(routing, levels)
     routes = gridroute.Routes(grid)
@@ -94,7 +97,7 @@ def route_generator(routing, trunks):
     _blocks(routes, grid, routing, set(pins) | set(trunks))
     leaving = {}
     for net, (x, which) in trunks.items():
-        y = {"bottom": levels[0], "lower": extra[0], "upper": extra[1], "top": levels[-1]}[which]
+        y = {"bottom": levels[0], "top": levels[-1]}[which]
         pins.setdefault(net, []).append((x, y))
         leaving[net] = (x, y)
         if net != "EN":

@@ -318,8 +318,9 @@ def _room(routes, taken, layer, net, i, level):
 
 
 def _keep(routes, uses):
+    """Record the winning pass's points, in a fixed order, so that the same routes draw the same bytes."""
     for net, found in uses.items():
-        for kind, i, level in found:
+        for kind, i, level in sorted(found):
             routes.used.setdefault(kind, {})[(i, level)] = net
 
 

@@ -61,7 +61,8 @@ def _row_centre(index, row, shapes, gap):
     else:
         left, variant = row.segments[0], shapes[0]
         high = left.span[1]
-        origin = snap(-_break(left) * variant.pitch / 2 - high * variant.pitch - variant.gate_centre)
+        positions = max(_break(left), row.break_positions)
+        origin = snap(-positions * variant.pitch / 2 - high * variant.pitch - variant.gate_centre)
         placed.append(Placed(index, left, variant, origin))
         placed.append(Placed(index, row.segments[1], shapes[1], _image_origin(origin, left, variant)))
         rest = list(zip(row.segments[2:], shapes[2:]))
@@ -226,3 +227,9 @@ def stack(rows, placed, rules):
         levels.append(Level(cursor, snap(cursor + height), row.gates))
         cursor = snap(cursor + height)
     return levels, snap(cursor + TOP_EDGE)
+
+
+
+def rail_y(lower, upper):
+    """Height of the supply bar halfway between two levels."""
+    return snap((lower.top + upper.bottom) / 2)

@@ -17,10 +17,9 @@ def outputs(routing):
     """Q and QB climb from their inverter columns in Metal5, over the generator, which its router leaves
     free of Metal5, to Metal2 pins on the output edge."""
     canvas = routing.canvas
-    high = routing.strap_centre("inverter_n")
     pin_y = snap(routing.height - PIN_HEIGHT / 2)
-    for net, x in (("Q", -routing.output_side), ("QB", routing.output_side)):
-        canvas.stack(x, high, net, 3, 5, along="x", alone=(4,))
+    for net, (x, high) in sorted(routing.outputs.items()):
+        canvas.via(4, x, high, net)
         canvas.column(net, x, high, "Metal5")
         canvas.column(net, x, pin_y, "Metal5")
         _stack(routing, x, pin_y, net, 2, 5, along="x")

@@ -23,7 +23,7 @@ class Routing:
     height: float
     half_width: float = 0.0
     index: dict = field(default_factory=dict)
-    output_side: float = 0.0
+    outputs: dict = field(default_factory=dict)
 
     def row(self, name):
         return self.index[name]
@@ -126,10 +126,11 @@ def stub(routing, net, y, x0, x1, metal="Metal2"):
     routing.canvas.wire(metal, low, y, high, y, net)
 
 
-def join(routing, net, y, pins, column, run=""):
+def join(routing, net, y, pins, column, run="", upright=True):
     """Land each pin at y, run a Metal2 stub over them and the column's x, and drop the column there; a
-    lone diffusion pin under its column gets an upright landing of full area instead of a stub."""
-    if len(pins) == 1 and pins[0].kind == "diffusion" and abs(pins[0].x - column) < 1e-6:
+    lone diffusion pin under its column gets an upright landing of full area instead of a stub, unless
+    upright is false."""
+    if upright and len(pins) == 1 and pins[0].kind == "diffusion" and abs(pins[0].x - column) < 1e-6:
         land(routing, pins[0], y, 2, alone=(2,))
     else:
         for pin in pins:
@@ -385,56 +386,92 @@ def _poly(canvas, x0, y0, x1, y1, width=0.13):
         canvas.add("GatPoly", x1 - half, y0, x1 + half, y1, "")
 
 
-def _contact(canvas, x, y, net):
+def _contact(canvas, x, y, net, via=True):
+    """A poly contact with its Metal1 pad, and the via up to Metal2 unless via is false."""
     rules = canvas.rules
     pad = rules.poly_pad
     canvas.add("GatPoly", x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2, "")
     canvas.add("Cont", x - rules.contact / 2, y - rules.contact / 2, x + rules.contact / 2, y + rules.contact / 2,
                net)
     canvas.add("Metal1", x - 0.16, y - rules.pad_long / 2, x + 0.16, y + rules.pad_long / 2, net)
-    canvas.via(1, x, y, net)
+    if via:
+        canvas.via(1, x, y, net)
+
+
+def _inverter_gates(routing):
+    """Gate x and net of every PMOS finger of the inverters, and the x of the NMOS gates, each of which
+    must lie on a PMOS gate of its net."""
+    found = {}
+    for row in ("inverter_p", "inverter_n"):
+        found[row] = {item.gate(f): f.g for item in routing.placed if item.row == routing.row(row)
+                      for f in item.segment.fingers if not f.dummy}
+    for x, net in found["inverter_n"].items():
+        if found["inverter_p"].get(x) != net:
+            raise RouteError(f"the inverter NMOS gate on {net} at x = {x} has no PMOS gate of its net above it")
+    return found["inverter_p"], set(found["inverter_n"])
 
 
 def route_inverters(routing, columns):
-    """The inverter rows face each other with their gates at one contact level between them: each PMOS
-    gate is joined in poly to the NMOS gate above it and contacted there, ox on the left pair and oy on
-    its image, and each reaches its outer column by one stub."""
+    """The inverter rows face each other and every PMOS gate runs straight up in poly to the NMOS gate on
+    its line; all lines are contacted at one level between the rows. On each side one output has one line,
+    which a Metal2 stub joins to its outer column; the other output has two neighbouring lines, which a
+    Metal1 bar joins to its inner column, coming up from the PMOS quad. The two sides are images."""
     canvas = routing.canvas
-    upper, lower = routing.level("inverter_n"), routing.level("inverter_p")
-    p_gates = sorted((item.gate(f), f.g) for item in routing.placed if item.row == routing.row("inverter_p")
-                     for f in item.segment.fingers if not f.dummy)
-    n_gates = sorted((item.gate(f), f.g) for item in routing.placed if item.row == routing.row("inverter_n")
-                     for f in item.segment.fingers if not f.dummy)
-    y = snap((lower.top + upper.bottom) / 2)
-    pad = canvas.rules.poly_pad
-    contacts = {"ox": [], "oy": []}
-    for (px, net), (nx, other) in zip(p_gates, n_gates):
-        if net != other or net not in contacts:
-            raise RouteError(f"inverter gates {net} and {other} do not line up")
-        _poly(canvas, px, lower.top + 0.1, px, y)
-        _poly(canvas, nx, y, nx, upper.bottom - 0.1)
-        _contact(canvas, px, y, net)
-        contacts[net] += [px, nx]
-    for net, column in (("ox", columns["ox_out"]), ("oy", -columns["ox_out"])):
-        # one poly bar spans every gate line of the net, so the jogs and contact pads leave no notch
-        xs = contacts[net]
-        canvas.add("GatPoly", min(xs) - pad / 2, y - pad / 2, max(xs) + pad / 2, y + pad / 2, "")
-        canvas.add("Metal1", min(xs) - 0.16, y - canvas.rules.pad_long / 2, max(xs) + 0.16,
-                   y + canvas.rules.pad_long / 2, net)
-        stub(routing, net, y, min(xs + [column]), max(xs + [column]))
-        canvas.via(2, column, y, net)
-        canvas.column(net, column, y)
+    lower, upper = routing.level("inverter_p"), routing.level("inverter_n")
+    y = snap(lower.top + place.PAD)
+    gates, shared = _inverter_gates(routing)
+    for x, net in gates.items():
+        _poly(canvas, x, lower.top + 0.1, x, upper.bottom - 0.1 if x in shared else y)
+    half = canvas.rules.pad_long / 2
+    for sign in (-1, 1):
+        for net in ("ox", "oy"):
+            xs = sorted(x for x, other in gates.items() if other == net and x * sign > 0)
+            outer = columns["ox_out"] if net == "ox" else -columns["ox_out"]
+            if outer * sign > 0:
+                for x in xs:
+                    _contact(canvas, x, y, net)
+                stub(routing, net, y, min(xs + [outer]), max(xs + [outer]))
+                canvas.via(2, outer, y, net)
+                canvas.column(net, outer, y)
+                continue
+            inner, run = _inner(columns, net, "p")
+            for x in xs:
+                _contact(canvas, x, y, net, via=False)
+            low, high = min(xs + [inner]), max(xs + [inner])
+            canvas.add("Metal1", low - 0.16, y - half, high + 0.16, y + half, net)
+            canvas.stack(inner, y, net, 1, 3, alone=(2,))
+            canvas.column(net, inner, y, run=run)
     _inverter_outputs(routing, columns)
 
 
 def _inverter_outputs(routing, columns):
-    """Q leaves the left pair and QB its image on columns outside the latch outputs' columns."""
-    side = snap(abs(columns["ox_out"]) + 0.435)
-    for row in ("inverter_p", "inverter_n"):
-        y = routing.strap_centre(row)
-        for net, sign in (("Q", -1), ("QB", 1)):
-            join(routing, net, y, routing.find(row, "diffusion", net), sign * side)
-    routing.output_side = side
+    """On each side of each row one output has the outer diffusion and the other the inner one. Each side
+    has a column for its outer output over the PMOS row's outer diffusion and one for its inner output
+    outside the latch outputs' columns; Q joins its two columns in Metal4 at the PMOS row's strap and QB
+    its two at the NMOS row's strap, the one crossing between the outputs, and each leaves on its inner
+    column."""
+    canvas = routing.canvas
+    inner = snap(abs(columns["ox_out"]) + 0.435)
+    straps = {row: routing.strap_centre(row) for row in ("inverter_p", "inverter_n")}
+    outer = max(pin.x for pin in routing.find("inverter_p", "diffusion", "QB"))
+    placed = {}
+    for row, y in straps.items():
+        for net in ("Q", "QB"):
+            for pin in routing.find(row, "diffusion", net):
+                sign = 1 if pin.x > 0 else -1
+                p_pin = [p for p in routing.find("inverter_p", "diffusion", net) if p.x * sign > 0][0]
+                column = sign * (outer if abs(p_pin.x) > inner else inner)
+                join(routing, net, y, [pin], column, upright=False)
+                placed.setdefault(net, set()).add(column)
+    routing.outputs = {}
+    for net, row in (("Q", "inverter_p"), ("QB", "inverter_n")):
+        xs = sorted(placed[net])
+        y = straps[row]
+        for x in xs:
+            canvas.via(3, x, y, net)
+        canvas.wire("Metal4", xs[0], y, xs[-1], y, net)
+        leaving = min(xs, key=abs)
+        routing.outputs[net] = (leaving, y)
 
 
 def build(rows, variant_of, rules):

@@ -56,7 +56,7 @@ def ring(routing):
 
 
 def _rail_y(routing, lower, upper):
-    return snap((routing.level(lower).top + routing.level(upper).bottom) / 2)
+    return place.rail_y(routing.level(lower), routing.level(upper))
 
 
 def supply_straps(routing, inner, bottom, top):
