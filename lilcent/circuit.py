@@ -121,8 +121,11 @@ def build(spec):
         chosen = patterns.get(name, FORMS.get(name, QUAD))
         size = sizes[name]
         if chosen.fingers != size.fingers:
-            raise SpecError(f"{spec.where('patterns.' + name)}: pattern '{name}' {chosen.text} places "
-                            f"{chosen.fingers} fingers per device, but the sizes give {size.fingers}")
+            if name in patterns:
+                raise SpecError(f"{spec.where('patterns.' + name)}: pattern '{name}' {chosen.text} places "
+                                f"{chosen.fingers} fingers per device, but the sizes give {size.fingers}")
+            raise SpecError(f"{spec.where_size(name)}: {name} needs {chosen.fingers} fingers per device, as "
+                            f"its form {chosen.text} places")
         devices[a.name], devices[b.name] = a, b
         pair_list.append(Pair(name, a, b, chosen))
     for name, members in singles.items():
@@ -138,9 +141,7 @@ def build(spec):
         if name != "input" and patterns.get(name, form).rows != form.rows:
             raise SpecError(f"{spec.where('patterns.' + name)}: pair '{name}' is placed in the floorplan's "
                             f"own form, so its pattern must be {form.text}")
-        if name != "input" and sizes[name].fingers != form.fingers:
-            raise SpecError(f"{spec.where_size(name)}: {name} needs {form.fingers} fingers per device, as "
-                            f"its form {form.text} places")
+
 
     parts = {"devices": devices, "pairs": pairs, "singles": singles, "sizes": sizes,
              "swap": dict(net=lambda n: swap_nets.get(n, n), device=lambda d: swap_devices.get(d, d))}

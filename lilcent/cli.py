@@ -19,7 +19,7 @@ def outputs(cell, step):
     if step == "devices":
         return [Path(cell) / "devices.gds"]
     if step == "place":
-        return [Path("gds") / f"{cell}.gds"]
+        return [Path("gds") / f"{cell}.gds", Path("gds") / f"{cell}.lengths.yaml"]
     return [Path("review") / name for name in (".spiceinit", *(f"kit_{c}.inc" for c in review.CORNERS))]
 
 
@@ -58,6 +58,7 @@ def build(spec_path, build_dir, steps=STEPS):
                                             programs["devices"])
         if "place" in steps:
             placed = layout.place(built, devices_path, kit, scratch / targets["place"][0])
+            (scratch / targets["place"][1]).write_text(layout.lengths_text(placed.wiring))
             x0, y0, x1, y1 = placed.bbox
             print(f"place: {cell} {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.1f} um2")
         if "review" in steps:

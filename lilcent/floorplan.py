@@ -248,5 +248,8 @@ def _generator_rows(parts):
 def rows(parts, patterns, spec):
     """Every row of the block from the bitline edge to the output edge."""
     where = spec.where("patterns.input")
+    if parts["sizes"]["tail"].fingers % 2:
+        raise SpecError(f"{spec.where_size('tail')}: tail needs an even finger count, so that its row is its own "
+                        "image")
     return (_hold_rows(parts) + _latch_n_rows(parts)[:1] + _input_rows(parts, patterns["input"], where)
             + _latch_n_rows(parts)[1:] + _latch_p_rows(parts) + _generator_rows(parts))

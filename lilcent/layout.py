@@ -1,10 +1,10 @@
 from dataclasses import dataclass, field
 
 from . import draw, ports, route
+from . import place as placement
 from .canvas import CanvasError
 from .devices import variant_name
 from .geometry import GeometryError, Rules, model_variant, snap
-from .place import PlaceError
 
 
 class LayoutError(Exception):
@@ -30,8 +30,9 @@ def plan(circuit, rules, variant_of=_model):
     modelled, so a sizing that has no device cells yet can be planned."""
     try:
         routing = route.build(circuit.bands, variant_of, rules)
+        placement.check_balanced(routing.pins, circuit.pairs, circuit.swap)
         ports.build(routing)
-    except (route.RouteError, PlaceError, CanvasError, GeometryError) as error:
+    except (route.RouteError, placement.PlaceError, CanvasError, GeometryError) as error:
         raise LayoutError(str(error)) from None
     return routing
 
@@ -40,6 +41,16 @@ def estimate(circuit, rules):
     """Area in um2 and drawn length in um per net and metal, for a candidate sizing."""
     routing = plan(circuit, rules)
     return 2 * routing.half_width * routing.height, ports.lengths(routing)
+
+
+def lengths_text(lengths):
+    """The routed lengths as YAML, one net a line."""
+    lines = ["# routed length of every net on every metal in um, written by lilcent build (the place step):",
+             "# the net's drawn metal over the metal's minimum width; the device cells' own metal is not counted"]
+    for net in sorted(lengths):
+        layers = ", ".join(f"{layer}: {length:g}" for layer, length in sorted(lengths[net].items()))
+        lines.append(f"{net}: {{{layers}}}")
+    return "\n".join(lines) + "\n"
 
 
 def place(circuit, devices_path, tech, output):

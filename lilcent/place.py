@@ -233,3 +233,39 @@ def stack(rows, placed, rules):
 def rail_y(lower, upper):
     """Height of the supply bar halfway between two levels."""
     return snap((lower.top + upper.bottom) / 2)
+
+
+CRITICAL = ("input", "latch_n", "latch_p")
+
+
+def drain_profile(pins, net):
+    """How a drain net lies in the rows: the span of its diffusion columns in um, over every row, and
+    the nets of the columns beside each of them in the same row, left and right."""
+    own = [pin for pin in pins if pin.kind == "diffusion" and pin.net == net]
+    if not own:
+        raise PlaceError(f"no diffusion of {net} is placed")
+    span = snap(max(pin.x for pin in own) - min(pin.x for pin in own))
+    neighbours = []
+    for pin in own:
+        row = sorted((other for other in pins if other.kind == "diffusion" and other.row == pin.row),
+                     key=lambda other: other.x)
+        index = row.index(pin)
+        left = row[index - 1].net if index > 0 else ""
+        right = row[index + 1].net if index + 1 < len(row) else ""
+        neighbours.append((left, right))
+    return span, neighbours
+
+
+def check_balanced(pins, pairs, swap):
+    """The two devices of every critical pair must see the same wire and the same neighbours: their drains
+    span the same width, and B's drains, read through the mirror with A and B exchanged, have the
+    neighbours that A's have."""
+    for pair in pairs:
+        if pair.name not in CRITICAL:
+            continue
+        a_span, a_near = drain_profile(pins, pair.a.d)
+        b_span, b_near = drain_profile(pins, pair.b.d)
+        mirrored = sorted((swap.get(right, right), swap.get(left, left)) for left, right in b_near)
+        if abs(a_span - b_span) > 1e-6 or sorted(a_near) != mirrored:
+            raise PlaceError(f"the {pair.name} pair is not balanced: {pair.a.d} spans {a_span} um beside "
+                             f"{sorted(a_near)}, {pair.b.d} {b_span} um beside {sorted(b_near)}")

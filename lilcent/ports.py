@@ -1,3 +1,5 @@
+import gdstk
+
 from . import generator, place, route, supplies
 from .geometry import snap
 from .route import gate_contact
@@ -133,13 +135,17 @@ def build(routing):
 
 
 def lengths(routing):
-    """Drawn length of each net on each metal, the long side of every wire, in um."""
-    found = {}
+    """Routed length of each net on each metal in um: the drawn area of the net's metal, overlaps counted
+    once, over the metal's minimum width. The device cells' own metal is not counted."""
+    rules = routing.canvas.rules
+    boxes = {}
     for shape in routing.canvas.shapes:
         layer = shape.layer.split(".")[0]
-        if not shape.net or not layer.startswith("Metal"):
-            continue
-        x0, y0, x1, y1 = shape.box
-        found.setdefault(shape.net, {}).setdefault(layer, 0.0)
-        found[shape.net][layer] += max(x1 - x0, y1 - y0)
+        if shape.net and layer.startswith("Metal"):
+            boxes.setdefault((shape.net, layer), []).append(gdstk.rectangle(shape.box[:2], shape.box[2:]))
+    found = {}
+    for (net, layer), rectangles in sorted(boxes.items()):
+        width = rules.m1_width if layer == "Metal1" else rules.metal_width
+        area = sum(polygon.area() for polygon in gdstk.boolean(rectangles, [], "or"))
+        found.setdefault(net, {})[layer] = round(area / width, 3)
     return found

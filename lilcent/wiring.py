@@ -16,6 +16,16 @@ PAIRS = (("x", "y"), ("ox", "oy"))
 DRIVEN = ("vdd", "vss", "en", "bl", "blb")
 GROUND = ("0", "gnd")
 
+# every bitline's coupling to the phase nets and to EN is printed, so that the kickback's cause stays visible
+BITLINES = ("bl", "blb")
+PHASES = ("pt", "ps", "en")
+# routed-length budgets of the latch nodes in um, taken from their capacitance rows at about 0.13 fF/um
+# (finding P3 of the design review's second floorplan form): about 8 to 12 um for x and y, and the same
+# share of the 2.5 fF row for ox and oy
+LENGTH_BUDGET_UM = {"x": 12.0, "y": 12.0, "ox": 15.0, "oy": 15.0}
+NEIGHBOURS = 5
+LENGTH_NETS = {"x": "x", "y": "y", "ox": "ox", "oy": "oy"}
+
 FREQUENCY = 1e9
 BITLINE_DROP = 0.025
 PRECHARGE_TOLERANCE = 0.05
@@ -158,7 +168,74 @@ def wiring_figures(extracted):
         differences[net] = abs(coupling(extracted, hold, net) - coupling(extracted, other, mirror)) * 1e15
         figures[f"hold_coupling_diff_{net}_ff"] = differences[net]
     figures["hold_coupling_diff_ff"] = max(differences.values())
+    for bitline in BITLINES:
+        for phase in PHASES:
+            figures[f"coupling_{bitline}_{phase}_ff"] = coupling(extracted, bitline, phase) * 1e15
     return figures
+
+
+def neighbours(extracted, net, count=NEIGHBOURS):
+    """The nets that couple most to net, largest first, in F."""
+    present(extracted, net)
+    found = {}
+    for first, second, value in extracted.capacitors:
+        if net in (first, second) and first != second:
+            other = second if first == net else first
+            found[other] = found.get(other, 0.0) + value
+    return sorted(found.items(), key=lambda item: (-item[1], item[0]))[:count]
+
+
+def read_lengths(path):
+    """The routed lengths that the place step wrote, net to metal to um."""
+    import yaml
+    path = Path(path)
+    if not path.is_file():
+        raise WiringError(f"{path}: no routed lengths; the place step writes them")
+    try:
+        lengths = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise WiringError(f"{path}: cannot read the routed lengths: {str(error).splitlines()[0]}") from None
+    if not isinstance(lengths, dict):
+        raise WiringError(f"{path}: the routed lengths are not a mapping of nets")
+    for net in LENGTH_NETS.values():
+        layers = lengths.get(net)
+        if not isinstance(layers, dict) or not layers:
+            raise WiringError(f"{path}: no routed length for {net}")
+        for layer, value in layers.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
+                raise WiringError(f"{path}: {net} on {layer}: {value!r} is not a length in um")
+    return lengths
+
+
+def length_figures(lengths):
+    """Each latch node's routed length per metal and in all, and how far it lies over its budget."""
+    figures = {}
+    for name, net in LENGTH_NETS.items():
+        layers = lengths[net]
+        total = sum(layers.values())
+        for layer, value in sorted(layers.items()):
+            figures[f"length_{name}_{layer.lower()}_um"] = value
+        figures[f"length_{name}_um"] = total
+        figures[f"length_{name}_over_um"] = max(0.0, total - LENGTH_BUDGET_UM[name])
+    return figures
+
+
+def report(extracted, lengths):
+    """Lines for the log: each latch node's length per metal against its budget and its largest
+    neighbours, and each bitline's coupling to the phase nets and EN."""
+    lines = []
+    for name, net in LENGTH_NETS.items():
+        layers = lengths[net]
+        total = sum(layers.values())
+        per_layer = ", ".join(f"{layer} {value:.2f}" for layer, value in sorted(layers.items()))
+        verdict = "over" if total > LENGTH_BUDGET_UM[name] else "within"
+        near = ", ".join(f"{other} {value * 1e15:.3f}" for other, value in neighbours(extracted, net))
+        lines.append(f"# {net}: {total:.2f} um routed ({per_layer}), {verdict} its budget of "
+                     f"{LENGTH_BUDGET_UM[name]:g} um; largest neighbours in fF: {near}")
+    for bitline in BITLINES:
+        near = ", ".join(f"{phase} {coupling(extracted, bitline, phase) * 1e15:.3f}" for phase in PHASES)
+        lines.append(f"# {bitline}: coupling in fF to {near}")
+    return lines
 
 
 # node capacitance
@@ -250,6 +327,7 @@ def arguments(argv):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--cell", default=CELL)
+    parser.add_argument("--lengths", help="routed lengths from the place step (build/gds/CELL.lengths.yaml)")
     return parser.parse_args(argv)
 
 
@@ -259,8 +337,12 @@ def main(argv=None):
         if not options.netlist:
             raise WiringError("no netlist: SIGNOFF_NETLIST is not set and --netlist is not given")
         extracted = read_netlist(options.netlist, options.cell)
+        lines = []
         if options.part == "wiring":
             figures = wiring_figures(extracted)
+            lengths = read_lengths(options.lengths or f"build/gds/{options.cell}.lengths.yaml")
+            figures.update(length_figures(lengths))
+            lines = report(extracted, lengths)
         else:
             if not options.header or not options.folder:
                 raise WiringError("the nodes part needs SIGNOFF_HEADER and SIGNOFF_DIR, or --header and --folder")
@@ -268,6 +350,8 @@ def main(argv=None):
     except (OSError, WiringError) as error:
         print(f"wiring {options.part}: {error}", file=sys.stderr)
         return 1
+    for line in lines:
+        print(line)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -31,16 +31,13 @@ def test_one_instance_per_finger(built, instances):
     assert not any(word.startswith("m=") for words in instances for word in words)
 
 
-def test_input_strip_has_end_dummies(built):
-    fingers = next(segment for band in built.bands for segment in band.segments if segment.name == "input").fingers
-    assert [f.position for f in fingers if f.dummy] == [-1, 8]
-    assert fingers[0].dummy and fingers[-1].dummy
-    assert not any(f.dummy for f in fingers[1:-1])
-
-
-def test_side_by_side_strip_needs_no_balance():
-    built = circuit.build(spec.load(Path(__file__).parent / "cases" / "side_by_side.yaml"))
-    segments = [segment for band in built.bands for segment in band.segments]
-    assert not any(segment.name == "input_balance" for segment in segments)
-    fingers = next(segment for segment in segments if segment.name == "input").fingers
-    assert [f.left for f in fingers if f.dummy] + [f.right for f in fingers if f.dummy] == ["VSS", "tail", "tail", "VSS"]
+def test_input_halves_have_their_dummies_at_the_outer_end(built):
+    """Each input row is a half and its image: every half has its one dummy at the end away from the axis."""
+    halves = {segment.name: segment.fingers for band in built.bands for segment in band.segments
+              if segment.name.startswith("input")}
+    assert set(halves) == {"input_1", "input_1_r", "input_2", "input_2_r"}
+    for name, fingers in halves.items():
+        ordered = sorted(fingers, key=lambda f: f.position)
+        outer = ordered[-1] if name.endswith("_r") else ordered[0]
+        assert outer.dummy, name
+        assert sum(1 for f in fingers if f.dummy) == 1, name

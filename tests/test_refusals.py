@@ -38,10 +38,15 @@ REFUSED = [
     ("zero_dummies", "zero_dummies.yaml:11: pattern 'input': needs at least one dummy"),
     ("dummies_fraction", "dummies_fraction.yaml:11: pattern 'input': dummy count must be a whole number, not 1.5"),
     ("pattern_string", "pattern_string.yaml:11: pattern 'input' must be a mapping"),
-    ("two_rows", "two_rows.yaml:11: pattern 'input': the input pair is placed on one strip"),
+    ("row_not_its_image", "row_not_its_image.yaml:11: pattern 'input' row ABBA is not its own mirror image with A "
+                          "and B exchanged"),
+    ("one_row", "one_row.yaml:11: pattern 'input' AAAABBBB: the input pair is drawn as two rows"),
     ("no_input_pattern", "no_input_pattern.yaml:10: patterns: the input pair needs a pattern"),
     ("unknown_pair", "unknown_pair.yaml:12: patterns: no matched pair is named latch"),
-    ("quad_as_strip", "quad_as_strip.yaml:12: pair 'latch_n' is placed as a mirrored quad"),
+    ("quad_as_strip", "quad_as_strip.yaml:12: pair 'latch_n' is placed in the floorplan's own form, so its "
+                      "pattern must be AB/BA"),
+    ("inverter_fingers", "inverter_fingers.sizes.yaml:13: inverter_p needs 3 fingers per device, as its form "
+                         "ABBAAB places"),
     ("finger_mismatch", "finger_mismatch.yaml:12: pattern 'input' ABBA places 2 fingers per device, but the sizes give 4"),
     ("finger_off_grid", "finger_off_grid.sizes.yaml:1: size 'input' finger width 0.255 um is not a multiple of 10 nm"),
     ("width_off_grid", "width_off_grid.sizes.yaml:3: size 'latch_n' finger width 0.505 um is not a multiple of 10 nm"),
@@ -52,10 +57,10 @@ REFUSED = [
     ("size_type", "size_type.sizes.yaml:2: size 'tail' has type 'nfet'"),
     ("size_unknown_key", "size_unknown_key.sizes.yaml:2: size 'tail' has unknown keys nf"),
     ("unknown_device", "unknown_device.sizes.yaml:7: latch_nn: no device"),
-    ("tail_odd", "tail_odd.sizes.yaml:5: tail needs an even finger count"),
+    ("tail_odd", "tail_odd.sizes.yaml:5: tail needs an even finger count, so that its row is its own image"),
     ("limits", "limits.sizes.yaml: no size for delay_n"),
 ]
-ACCEPTED = ["side_by_side"]
+ACCEPTED = []
 
 
 def digest(folder):

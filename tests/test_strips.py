@@ -70,3 +70,33 @@ def test_dummy_with_no_rail_side_is_refused():
     segment = Segment("bad", [_finger("x", "ox", -1, "nmos", "VSS", True), _finger("ox", "x", 0)])
     with pytest.raises(StripError, match="must be off"):
         check_dummies(segment)
+
+
+# breaks padded to whole pitches (finding P4 of the design review's second floorplan form)
+
+from lilcent.geometry import model_variant
+from lilcent.strips import break_positions
+
+
+@pytest.mark.parametrize("w, l", [(0.5, 0.13), (0.25, 0.13), (0.5, 0.25), (0.25, 0.25)])
+def test_break_is_whole_and_clears_the_activ_space(w, l):
+    """The two fingers across a break stand a whole number of pitches apart, and their activs keep the
+    0.21 um spacing; at 0.25 um fingers a break is 1.89 pitches and at L = 0.25 um 1.81, so both pad to 2."""
+    sizes = {"n": Size("n", "nmos", w, l, 2)}
+    segment = strip("latch", [Device("M3", "n", "ox", "oy", "x"), Device("M4", "n", "oy", "ox", "y")], sizes)
+    first, second = segment.fingers
+    variant = model_variant("", w, l)
+    steps = second.position - first.position
+    assert steps == break_positions(sizes["n"]) and isinstance(steps, int)
+    assert steps * variant.pitch - variant.width >= 0.21 - 1e-9
+    assert (steps - 1) * variant.pitch - variant.width < 0.21
+
+
+def test_break_counts_at_the_pitches_of_the_review():
+    assert [break_positions(Size("n", "nmos", w, l, 1)) for w, l in ((0.5, 0.13), (0.25, 0.13), (0.5, 0.25))] == [2, 2, 2]
+
+
+def test_break_of_a_long_finger_keeps_two_positions():
+    """At L = 1 um a finger is 1.68 um wide on a 1.38 um pitch: a break needs 1.37 pitches, and a break
+    is never shorter than two positions, as one position is a shared diffusion."""
+    assert break_positions(Size("n", "nmos", 1.0, 1.0, 1)) == 2

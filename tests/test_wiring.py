@@ -11,6 +11,7 @@ from lilcent.wiring import WiringError, difference_pct, read_netlist, wiring_fig
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 INSIDE = CASES / "wiring_inside.spice"
+LENGTHS = CASES / "lengths_inside.yaml"
 SMALL = CASES / "nodecap_small.spice"
 SWAPPED = {"hbl": "hblb", "hblb": "hbl", "x": "y", "y": "x", "ox": "oy", "oy": "ox", "Q": "QB", "QB": "Q"}
 
@@ -23,6 +24,7 @@ def rows(bench):
 
 
 WIRING_ROWS = rows("wiring")
+CAPACITANCE_ROWS = {name: limit for name, limit in WIRING_ROWS.items() if not name.startswith("length_")}
 NODE_ROWS = rows("nodecap")
 
 
@@ -53,7 +55,8 @@ def swapped(text):
 # rows
 
 def test_rows_cover_every_figure():
-    assert set(WIRING_ROWS) == {f"wiring_{net}_ff" for net in wiring.WIRED} | {"hold_coupling_diff_ff"}
+    assert set(WIRING_ROWS) == ({f"wiring_{net}_ff" for net in wiring.WIRED} | {"hold_coupling_diff_ff"}
+                                | {f"length_{net}_over_um" for net in wiring.LENGTH_NETS})
     assert set(NODE_ROWS) == {"node_x_y_diff_pct", "node_ox_oy_diff_pct"}
     assert WIRING_ROWS["wiring_ox_ff"] == 2.5 and WIRING_ROWS["wiring_x_ff"] == 2
     assert WIRING_ROWS["hold_coupling_diff_ff"] == 0.02
@@ -64,7 +67,7 @@ def test_rows_cover_every_figure():
 
 def test_inside_case_meets_every_row():
     figures = wiring_figures(read_netlist(INSIDE))
-    assert failing(figures, WIRING_ROWS) == []
+    assert failing(figures, CAPACITANCE_ROWS) == []
     assert figures["wiring_x_ff"] == pytest.approx(1.995)
     assert figures["wiring_ox_ff"] == pytest.approx(2.495)
     assert figures["hold_coupling_diff_ff"] == pytest.approx(0.019)
@@ -76,14 +79,14 @@ def test_wiring_just_past_fails_its_row_alone(tmp_path, net):
     path = written(tmp_path, with_line(INSIDE.read_text(), f"Cw90 {node} VSS 1e-17"))
     figures = wiring_figures(read_netlist(path))
     assert figures[f"wiring_{net}_ff"] == pytest.approx(WIRING_ROWS[f"wiring_{net}_ff"] + 0.005)
-    assert failing(figures, WIRING_ROWS) == [f"wiring_{net}_ff"]
+    assert failing(figures, CAPACITANCE_ROWS) == [f"wiring_{net}_ff"]
 
 
 def test_hold_coupling_just_past_fails_its_row_alone(tmp_path):
     path = written(tmp_path, with_line(INSIDE.read_text(), "Cw90 hblb pt 2e-18"))
     figures = wiring_figures(read_netlist(path))
     assert figures["hold_coupling_diff_ff"] == pytest.approx(0.021)
-    assert failing(figures, WIRING_ROWS) == ["hold_coupling_diff_ff"]
+    assert failing(figures, CAPACITANCE_ROWS) == ["hold_coupling_diff_ff"]
 
 
 def test_swapped_sides_give_the_same_figures(tmp_path):
@@ -168,7 +171,7 @@ def test_netlist_without_wiring_fails(tmp_path):
 
 
 def test_main_prints_figures(capsys):
-    assert wiring.main(["--netlist", str(INSIDE)]) == 0
+    assert wiring.main(["--netlist", str(INSIDE), "--lengths", str(LENGTHS)]) == 0
     printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
     assert float(printed["wiring_oy_ff"]) == pytest.approx(2.495)
     assert float(printed["hold_coupling_diff_ff"]) == pytest.approx(0.019)
@@ -233,3 +236,72 @@ def test_missing_header_fails(tmp_path, capsys):
     argv = ["nodes", "--netlist", str(SMALL), "--header", str(tmp_path / "absent.spice"), "--folder", str(tmp_path)]
     assert wiring.main(argv) != 0
     assert "no such header" in capsys.readouterr().err
+
+
+# bitline couplings
+
+def test_bitline_couplings_sum_both_orders(tmp_path):
+    """BL to pt is 0.03 fF and 0.01 fF written the other way round, 0.04 fF by hand; BLB to EN 0.02 fF."""
+    text = INSIDE.read_text()
+    for line in ("Cw90 BL pt 3e-17", "Cw91 pt BL 1e-17", "Cw92 EN BLB 2e-17"):
+        text = with_line(text, line)
+    figures = wiring_figures(read_netlist(written(tmp_path, text)))
+    assert figures["coupling_bl_pt_ff"] == pytest.approx(0.04)
+    assert figures["coupling_blb_en_ff"] == pytest.approx(0.02)
+    assert figures["coupling_bl_en_ff"] == 0 and figures["coupling_blb_pt_ff"] == 0
+
+
+# routed lengths
+
+LENGTH_ROWS = {name: limit for name, limit in WIRING_ROWS.items() if name.startswith("length_")}
+
+
+def test_lengths_at_their_budget_meet_the_rows():
+    figures = wiring.length_figures(wiring.read_lengths(LENGTHS))
+    assert figures["length_x_um"] == pytest.approx(12) and figures["length_ox_um"] == pytest.approx(15)
+    assert figures["length_x_metal2_um"] == 6.0
+    assert failing(figures, LENGTH_ROWS) == []
+
+
+@pytest.mark.parametrize("net, budget", [("x", 12), ("y", 12), ("ox", 15), ("oy", 15)])
+def test_length_just_over_its_budget_fails_its_row_alone(tmp_path, net, budget):
+    text = LENGTHS.read_text().replace(f"\n{net}: {{Metal1:", f"\n{net}: {{Metal4: 0.01, Metal1:")
+    figures = wiring.length_figures(wiring.read_lengths(written(tmp_path, text, "lengths.yaml")))
+    assert figures[f"length_{net}_um"] == pytest.approx(budget + 0.01)
+    assert failing(figures, LENGTH_ROWS) == [f"length_{net}_over_um"]
+
+
+def test_report_names_the_budget_and_the_largest_neighbours():
+    lines = wiring.report(read_netlist(INSIDE), wiring.read_lengths(LENGTHS))
+    x_line = next(line for line in lines if line.startswith("# x:"))
+    assert "12.00 um routed" in x_line and "within its budget of 12 um" in x_line
+    assert "largest neighbours in fF: hbl 0.800, vss 0.500" in x_line
+    assert any(line.startswith("# bl: coupling in fF to pt") for line in lines)
+
+
+@pytest.mark.parametrize("first, second", [(2e-16, 1e-16), (1e-16, 2e-16)])
+def test_neighbours_are_largest_first_in_either_order(tmp_path, first, second):
+    text = with_line(with_line(INSIDE.read_text(), f"Cw90 Q x {first}"), f"Cw91 QB x {second}")
+    near = wiring.neighbours(read_netlist(written(tmp_path, text)), "x", 10)
+    found, ordered = dict(near), [net for net, _ in near]
+    larger, smaller = ("q", "qb") if first > second else ("qb", "q")
+    assert ordered.index(larger) < ordered.index(smaller)
+    assert found[larger] == pytest.approx(max(first, second))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("x: {Metal1: 4.0}\ny: {Metal1: 4.0}\nox: {Metal1: 4.0}\n", "no routed length for oy"),
+    ("x: {Metal1: -1}\ny: {Metal1: 4.0}\nox: {Metal1: 4.0}\noy: {Metal1: 4.0}\n", "is not a length"),
+    ("x: {Metal1: true}\ny: {Metal1: 4.0}\nox: {Metal1: 4.0}\noy: {Metal1: 4.0}\n", "is not a length"),
+    ("x: [4.0\n", "cannot read the routed lengths"),
+    ("- x\n", "not a mapping of nets"),
+])
+def test_garbled_lengths_fail(tmp_path, text, message):
+    with pytest.raises(WiringError, match=message):
+        wiring.read_lengths(written(tmp_path, text, "lengths.yaml"))
+
+
+def test_missing_lengths_fail(tmp_path, capsys):
+    assert wiring.main(["--netlist", str(INSIDE), "--lengths", str(tmp_path / "absent.yaml")]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == "" and "no routed lengths" in captured.err
