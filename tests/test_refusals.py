@@ -96,7 +96,7 @@ def refuse(argv, capsys):
 def test_enough_refusals():
     assert len(REFUSED) >= 25
     listed = {case for case, _ in REFUSED} | set(ACCEPTED)
-    inputs = {path.name.removesuffix(".yaml") for path in CASES.glob("*.yaml") if not path.name.endswith(".sizes.yaml")}
+    inputs = {path.name.removesuffix(".yaml") for path in CASES.glob("*.yaml") if not path.name.endswith((".sizes.yaml", ".lengths.yaml"))}
     assert inputs == listed
 
 

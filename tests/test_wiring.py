@@ -11,7 +11,7 @@ from lilcent.wiring import WiringError, difference_pct, read_netlist, wiring_fig
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 INSIDE = CASES / "wiring_inside.spice"
-LENGTHS = CASES / "lengths_inside.yaml"
+LENGTHS = CASES / "inside.lengths.yaml"
 SMALL = CASES / "nodecap_small.spice"
 SWAPPED = {"hbl": "hblb", "hblb": "hbl", "x": "y", "y": "x", "ox": "oy", "oy": "ox", "Q": "QB", "QB": "Q"}
 
