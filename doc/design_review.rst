@@ -24,7 +24,7 @@ Findings of the first review
      - A gradient check on the input fingers alone misses a latch NMOS pair placed k pitches apart, which moves the offset about 2k mV at 1 mV per pitch.
      - high
      - Every matched pair placed with coinciding centroids in x and y; one gate source per finger of every matched device; gradients along x and y.
-     - tests/test_layout.py::test_pairs_share_centroids checks the drawn centroids of every pair now. The gradient bench and the planted latch fault are a later step (sa_cache_bank:spec:gradient_shift, lilcent:faults:latch_pitch).
+     - tests/test_layout.py::test_critical_pairs_share_centroids checks that the drawn centroids of the input pair, both latch pairs and the inverters' PMOS pair coincide in x and y; the other pairs are bounded by finding F4's test. The gradient bench and the planted latch fault are a later step (sa_cache_bank:spec:gradient_shift, lilcent:faults:latch_pitch).
    * - O3
      - The Verilog model needed the signed-off delay before sign-off, and a netlist step that wrote into cells/ let the rebuilt check compare a file with itself.
      - high
@@ -49,7 +49,7 @@ Findings of the first review
      - With one EN edge on tail and switches, the switches reclosed while the channel was formed; kickback at ff_hot read 22.8 to 26.5 mV, and the reference instant was ambiguous.
      - high
      - Local non-overlapping phases, the kickback reference just before EN reaches 10 %, a fixed EN driver in the bench.
-     - The phases are in the circuit (pt and ps, doc/amplifier.md); doc/review/case0_sanity.sp measured 82 ps and 74 ps of non-overlap at tt. benches/decide.sp takes the reference as EN reaches 10 % and drives EN from a fixed inverter. The kickback row is measured at every corner, both polarities (13.6 to 15.2 mV), and the project's row kickback_slow_en repeats it at ff_hot with a 250 ps edge (14.4 mV), in signoff/sa_cache_bank.toml.
+     - The phases are in the circuit (pt and ps, doc/amplifier.md); doc/review/case0_sanity.sp measured 82 ps and 74 ps of non-overlap at tt. benches/decide.sp takes the reference as EN reaches 10 % and drives EN from a fixed inverter. The kickback row is measured at every corner, both polarities (13.6 to 15.2 mV on the first layout, 7.1 to 7.8 mV on the second floorplan form), and the project's row kickback_slow_en repeats it at ff_hot with a 250 ps edge (14.4 mV and 7.83 mV), in signoff/sa_cache_bank.toml. Both rows are on signoff/met.
    * - L3
      - Planted faults might pass: a pattern check that refuses AAAABBBB crashes instead of catching, a centroid flag in the spec can be switched off, and a stale finger map survives in the fault copy.
      - high
@@ -59,7 +59,7 @@ Findings of the first review
      - The offset model's origin and sign were open, so AAAABBBB with a dummy gave 36c instead of 28c and a mirrored strip gave −4 pitches.
      - medium
      - Positions counted from the first active finger in pattern order, integral; offsets B − A; the vertex stated.
-     - The first active finger is position 0 and dummies take negative positions (tests/test_netlist.py::test_input_strip_has_end_dummies, tests/test_layout.py::test_input_fingers_on_whole_pitches). The exact pattern mathematics is a later step (lilcent:invariants).
+     - The first active finger of each half is position 0 and its dummy takes a negative position (tests/test_netlist.py::test_input_halves_have_their_dummies_at_the_outer_end, tests/test_layout.py::test_input_fingers_on_whole_pitches). The exact pattern mathematics is a later step (lilcent:invariants).
    * - L5
      - KLayout runs the system Python, so a psutil in the project's environment is not seen, and KLayout goes on when a PCell draws a broken finger.
      - medium
@@ -89,7 +89,7 @@ Findings of the first review
      - One schematic offset search took 8.8 s, a 40-sample Monte Carlo is 640 transients, and the CI budget left out sizing, gradient and fault runs.
      - medium
      - Sizing outside CI with a committed result; searches of 3 s or less; a CI budget on 2 cores that counts every run.
-     - .ci/run prints the time of the whole run. On a clean clone restricted to 2 cores it took 692 s with every bench, 551 s of it in the spec check; doc/benches/benches.md, section Run time, gives the time per bench. One offset search takes 13.6 s on the first layout against the 3 s budget, and stands on signoff/pending (lilcent:budgets:offset_search).
+     - .ci/run prints the time of the whole run. On a clean clone restricted to 2 cores it took 692 s with every bench, 551 s of it in the spec check; doc/benches/benches.md, section Run time, gives the time per bench. One offset search takes 13.6 s on the first layout and 10.8 s on the second floorplan form against the 3 s budget, and stands on signoff/pending (lilcent:budgets:offset_search).
 
 Cases of the second review
 --------------------------
@@ -147,13 +147,43 @@ The third table holds the findings of the review of the compact floorplan (F1 to
      - tests/test_strips.py::test_pmos_dummy_tied_to_vss_is_refused, test_nmos_dummy_tied_to_vdd_is_refused and test_pmos_dummies_are_off_on_vdd.
    * - F3
      - One strip leaves x with more junction and dummy overlap than y.
-     - The input strip keeps its balance strip; the latch pairs are mirrored quads over two rows.
-     - The nodecap bench's rows node_x_y_diff_pct and node_ox_oy_diff_pct at every corner (doc/benches/benches.md), and tests/test_layout.py::test_input_drains_balanced.
+     - The input pair and the latch pairs are each drawn as rows of a half and its mirror image with A and B exchanged.
+     - The nodecap bench's rows node_x_y_diff_pct and node_ox_oy_diff_pct at every corner (0.25 % and 0.006 % on the second floorplan form, both on signoff/met), tests/test_layout.py::test_input_drains_balanced, and finding P1's check below.
    * - F4
      - The switches' channel charge sets the held input, so a mirrored switch pair apart from the axis adds a gradient shift.
-     - Every non-critical pair has coinciding centroids, and its bound (sensitivity times centroid distance) is summed under 0.05 mV along x and along y.
+     - Each non-critical pair's bound (sensitivity times centroid distance) is summed under 0.05 mV along x and along y; the inverters' PMOS pair, the most sensitive of them, centres both devices on the axis (doc/layout/floorplan.md).
      - tests/test_layout.py::test_non_critical_pairs_stay_under_their_bound with the sensitivities in specs/cache_bank.sensitivities.yaml (doc/layout/sensitivities.md); the gradient bench is a later step (sa_cache_bank:spec:gradient_shift).
    * - F5
      - The floating hold nodes turn a small coupling difference to a moving net into offset.
-     - The hold-node and bitline columns keep their neighbouring Metal3 slots empty.
-     - The wiring bench's row hold_coupling_diff (doc/benches/benches.md) and tests/test_layout.py::test_hold_columns_keep_their_neighbours_empty. The gate buses do not run between VSS shields yet (lilcent:floorplan:shields).
+     - The hold-node columns keep their neighbouring Metal3 slots empty, and each input row is mirrored about the axis, so the hold nodes see images.
+     - The wiring bench's row hold_coupling_diff (0.0019 fF on the second floorplan form, on signoff/met) and tests/test_layout.py::test_hold_columns_keep_their_neighbours_empty. The gate buses do not run between VSS shields (lilcent:floorplan:shields).
+
+Findings on the second floorplan form
+-------------------------------------
+
+The fourth table holds the findings P1 to P4 of the review of the changed plan ("Design review of the plan", section Second floorplan form).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Id
+     - Finding
+     - Fix
+     - Test or run
+   * - P1
+     - A one-row ABBA latch strip with breaks does not balance its nodes: A's drains span more of the row and face the dummies.
+     - The input pair and the latch pairs are drawn as rows of a half and its image with A and B exchanged, the rows of each pair abutting; every build checks that the two devices of each critical pair have drains of equal span with mirrored neighbours (lilcent/place.py).
+     - tests/test_balance.py (a one-row ABBA strip fails in both orders, a half and its image passes), the nodecap rows and the systematic-offset row (0.76 mV at tt, on signoff/met).
+   * - P2
+     - The closed p+ ring and abutted NMOS and PMOS rows contradict each other.
+     - The ring encloses the tail, the input pair and the latch NMOS quad; the cross-coupled gates join in metal; the ring's height counts in the area.
+     - DRC of the whole block with the ring between the abutted rows in every signoff run (no violation on 2026-12-25), and the area row (142.3 um2, on signoff/met).
+   * - P3
+     - Shields beside the latch columns make the nodes worse; the nodes need a length budget.
+     - A routed-length budget per latch node (12 um for x and y, 15 um for ox and oy); latch nets that move together kept apart, not shielded; the bitlines kept from the phase nets.
+     - The wiring bench prints each latch node's routed length per metal and its largest neighbours, and each bitline's coupling to pt, ps and EN; the rows length_x, length_y, length_ox and length_oy judge the budgets (missed, on signoff/pending). tests/test_wiring.py::test_length_just_over_its_budget_fails_its_row_alone puts each node 0.01 um over its budget.
+   * - P4
+     - A break is a whole number of pitches only at L = 0.13 um with fingers of at least 0.3 um.
+     - Breaks padded to the next whole position.
+     - tests/test_strips.py::test_break_is_whole_and_clears_the_activ_space at 0.25 um fingers, at L = 0.25 um and at both; one DRC run of scripts/break_strips.py, recorded in doc/layout/floorplan.md, section Breaks at narrow and long fingers.

@@ -182,12 +182,8 @@ def gap(kind, rules):
         return _gate_channel(rules)
     if kind == "shared_gates":
         return snap(2 * PAD)
-    if kind == "wide_gates":
-        return snap(_gate_channel(rules) + 2 * rules.metal_pitch)
     if kind == "bar_then_gates":
         return _bar_then_gates()
-    if kind == "bar":
-        return snap(2 * BAR_GAP + BAR)
     bus = snap(rules.via + 2 * rules.m1_via_side)
     spaced = {"bus": 2 * rules.m1_space + bus, "supply": 2 * rules.m1_space + BAR,
               "level": above(rules) + rules.pad_long / 2 + rules.m1_space}

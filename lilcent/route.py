@@ -341,9 +341,9 @@ def _quad_jumpers(routing, columns, low, run, lower):
 
 
 def route_latch_jumpers(routing, columns):
-    """The NMOS quad's jumpers lie between its two rows' straps, ox below, where they keep well away
-    from the pt stub over the quad; the PMOS quad's, drawn with its rows, put oy below, so that what one
-    output gains beside the lower jumper the other gains in the other quad."""
+    """The NMOS quad's jumpers lie between its two rows' straps, ox below, clear of the pt stack over the
+    quad; the PMOS quad's, drawn with its rows, put oy below, so that what one output gains beside the
+    lower jumper the other gains in the other quad."""
     _quad_jumpers(routing, columns, routing.level("latch_n_1").pad(), "n", "ox")
 
 

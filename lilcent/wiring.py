@@ -19,9 +19,8 @@ GROUND = ("0", "gnd")
 # every bitline's coupling to the phase nets and to EN is printed, so that the kickback's cause stays visible
 BITLINES = ("bl", "blb")
 PHASES = ("pt", "ps", "en")
-# routed-length budgets of the latch nodes in um, taken from their capacitance rows at about 0.13 fF/um
-# (finding P3 of the design review's second floorplan form): about 8 to 12 um for x and y, and the same
-# share of the 2.5 fF row for ox and oy
+# routed-length budgets of the latch nodes in um, from their capacitance rows at about 0.13 fF/um, with
+# the same share of the 2.5 fF row for ox and oy as of the 2 fF row for x and y
 LENGTH_BUDGET_UM = {"x": 12.0, "y": 12.0, "ox": 15.0, "oy": 15.0}
 NEIGHBOURS = 5
 LENGTH_NETS = {"x": "x", "y": "y", "ox": "ox", "oy": "oy"}

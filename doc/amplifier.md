@@ -21,23 +21,26 @@ Every device is an sg13_lv_nmos or sg13_lv_pmos. Widths are per finger, as in sp
 | Devices | Function | Gate | Drain, source | Finger W/L (um) | Fingers each |
 |---|---|---|---|---|---|
 | M1, M2 | input pair | hbl, hblb | x, y; tail | 0.5/0.25 | 4 |
-| M7 | tail | pt | tail; VSS | 1.0/0.13 | 2 |
+| M7 | tail | pt | tail; VSS | 0.5/0.13 | 4 |
 | M3, M4 | latch NMOS | oy, ox | ox, oy; x, y | 0.5/0.13 | 2 |
 | M5, M6 | latch PMOS | oy, ox | ox, oy; VDD | 0.5/0.13 | 2 |
 | M8, M9 | latch precharge | pt | ox, oy; VDD | 0.25/0.13 | 2 |
 | M10, M11 | X and Y precharge | pt | x, y; VDD | 0.25/0.13 | 2 |
 | M12, M13 | input switches | ps | BL, BLB; hbl, hblb | 0.25/0.13 | 2 |
 | M14, M15 | hold capacitors | hbl, hblb | VSS | 1.0/1.0 | 2 |
-| M16 to M19 | output inverters (Q = not ox, QB = not oy) | ox, oy | Q, QB | 0.25/0.13 NMOS, 0.5/0.13 PMOS | 2 |
-| M20 to M23 | two delay inverters, EN to ed | EN, enb | enb, ed | 0.5 NMOS, 1.0 PMOS | 2 |
-| M24 to M27 | NAND of EN and ed | EN, ed | nt | 1.0 | 2 |
-| M28, M29 | tail phase driver, pt = not nt | nt | pt | 1.0 NMOS, 2.0 PMOS | 2 |
-| M30 to M33 | NOR of EN and ed | EN, ed | ns | 0.5 NMOS, 1.0 PMOS | 2 |
-| M34, M35 | switch phase driver, ps = not ns | ns | ps | 0.5 NMOS, 1.0 PMOS | 2 |
+| M16, M17 | output inverter NMOS (Q = not ox, QB = not oy) | ox, oy | Q, QB; VSS | 0.3/0.13 | 2 |
+| M18, M19 | output inverter PMOS | ox, oy | Q, QB; VDD | 0.33/0.13 | 3 |
+| M20 to M23 | two delay inverters, EN to ed | EN, enb | enb, ed | 0.3 NMOS, 0.6 PMOS | 1 |
+| M24 to M27 | NAND of EN and ed | EN, ed | nt | 0.6 | 1 |
+| M28, M29 | tail phase driver, pt = not nt | nt | pt | 1.0 NMOS, 1.0 PMOS | 1 NMOS, 2 PMOS |
+| M30 to M33 | NOR of EN and ed | EN, ed | ns | 0.3 NMOS, 0.6 PMOS | 1 |
+| M34, M35 | switch phase driver, ps = not ns | ns | ps | 0.5 NMOS, 1.0 PMOS | 1 |
+
+The output inverters' finger counts and widths follow their layout. Three PMOS fingers a device let the row centre both PMOS devices on the axis while it stays its own image with ox and oy exchanged, and 0.3 um NMOS fingers keep the NMOS row on the PMOS row's pitch (doc/layout/floorplan.md). The PMOS devices are therefore 0.99 um wide each and the NMOS devices 0.6 um, against 1.0 um and 0.5 um in the hand sizing.
 
 The tail phase pt is EN and ed, and the switch phase ps is EN or ed. The switches (PMOS, gate ps) therefore open two gate delays before the tail turns on, and close two gate delays after it turns off. The dummies of each matched pair are listed in the netlist as devices with their gate and outer diffusion on the rail. Each finger carries the junction areas of its drawn diffusions, in the kit's terms (an end diffusion 0.34 um long, a shared one 0.38 um long and split between its two fingers).
 
-Both ends of the ABBAABBA input strip are drains of M1, so its two dummies load x alone. Two more dummies, which share one diffusion on y, load y in the same way (Dinput_balance_1 and Dinput_balance_2). On the first netlist, which gave every finger the kit's default junctions and had no balance strip, the dummies on x put the schematic's systematic offset at 46.5 mV (the same search as offset_tt.sp, run on that netlist on 2026-12-25). With the balance strip and the drawn junctions, offset_tt.sp gives −0.001 mV.
+The input pair is placed as BBAA over AABB, each row a half and its mirror image with A and B exchanged, and every half has its dummy at the end away from the axis, so x and y carry the same junctions and dummy overlap by construction. The first netlist, a one-row ABBAABBA strip whose two ends were both drains of M1, put the schematic's systematic offset at 46.5 mV until a balance strip of two dummies loaded y the same way (offset_tt.sp, 2026-12-25).
 
 ## Rules that the benches must keep
 
@@ -66,4 +69,4 @@ The resolution row (250 ps) is missed at tt by the first sizing, and 144 ps of t
 
 ## Review runs on the extracted netlist
 
-The figures of the compact floorplan after extraction, against those of the first layout, are in doc/layout/floorplan.md, and doc/benches/benches.md gives every corner's figures. The schematic runs in the table above were made while the phase generator had twice the widths of the hand sizing; with the hand sizing, the decide bench on the schematic gives 427 ps at tt.
+The figures of the second floorplan form after extraction, against those of the first compact floorplan, are in doc/layout/floorplan.md, and doc/benches/benches.md gives the first layout's figures at every corner. The schematic runs in the table above were made while the phase generator had twice the widths of the hand sizing; with the hand sizing, the decide bench on the schematic gives 427 ps at tt.
