@@ -39,7 +39,8 @@ MC_COMMAND := signoff sim signoff/$(CELL).toml offset --corner tt --samples 500
 mc: build
 	$(BIN)/pip install -q -e '.[doc]'
 	$(MC_COMMAND) || echo "mc: signoff sim reports missed rows"
-	$(BIN)/python scripts/offset_histogram.py build/signoff/$(CELL).sim.offset/spec/offset doc/offset --command "$(MC_COMMAND)"
+	$(BIN)/python scripts/offset_histogram.py build/signoff/$(CELL).sim.offset/spec/offset doc/offset --command "$(MC_COMMAND)" \
+		--layout "build/gds/$(CELL).gds (sha256 $$(sha256sum build/gds/$(CELL).gds | cut -c1-12))"
 
 png: build
 	klayout -zz -rd gds=build/gds/$(CELL).gds -rd out=doc/layout/$(CELL).png -r scripts/layout_png.py

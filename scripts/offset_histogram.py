@@ -87,8 +87,9 @@ def plot(found, path, title):
     pyplot.close(figure)
 
 
-def table(result, command):
-    lines = [f"Written by scripts/offset_histogram.py from `{command}`.", "",
+def table(result, command, layout=""):
+    source = f" on the layout {layout}" if layout else ""
+    lines = [f"Written by scripts/offset_histogram.py from `{command}`{source}.", "",
              "| Figure | Value |", "|---|---|",
              f"| Samples | {result['samples']} |",
              f"| Resolved within +-100 mV | {result['resolved']} |",
@@ -106,6 +107,7 @@ def main(argv=None):
     parser.add_argument("runs", help="the bench's folder, e.g. build/signoff/sa_cache_bank.sim.offset/spec/offset")
     parser.add_argument("out", help="folder for histogram.png and monte_carlo.md")
     parser.add_argument("--command", required=True, help="the command that made the runs, for the table's first line")
+    parser.add_argument("--layout", default="", help="the layout the runs were made on, for the table's first line")
     arguments = parser.parse_args(argv)
     try:
         found = read(arguments.runs)
@@ -116,8 +118,9 @@ def main(argv=None):
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     plot(found, out / "histogram.png", f"{result['resolved']} of {result['samples']} samples at tt, sigma {result['sigma_mv']:.1f} mV")
-    (out / "monte_carlo.md").write_text(table(result, arguments.command))
-    print(table(result, arguments.command), end="")
+    text = table(result, arguments.command, arguments.layout)
+    (out / "monte_carlo.md").write_text(text)
+    print(text, end="")
     return 0
 
 

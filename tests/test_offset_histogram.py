@@ -78,3 +78,12 @@ def test_share_outside_gives_a_second_sigma():
 def test_too_few_resolved_fails():
     with pytest.raises(histogram.SampleError, match="only 1 of 3 samples resolved"):
         histogram.summary({1: 2.0, 2: None, 3: None})
+
+
+def test_table_names_the_command_and_the_layout():
+    result = {"samples": 2, "resolved": 2, "outside": 0, "mean_mv": 1.0, "sigma_mv": 2.0, "sigma_low_mv": 1.5,
+              "sigma_high_mv": 3.0}
+    first = histogram.table(result, "signoff sim x", "build/gds/a.gds (sha256 0123456789ab)").splitlines()[0]
+    assert first == ("Written by scripts/offset_histogram.py from `signoff sim x` on the layout build/gds/a.gds "
+                     "(sha256 0123456789ab).")
+    assert histogram.table(result, "signoff sim x").splitlines()[0].endswith("from `signoff sim x`.")

@@ -17,7 +17,7 @@ To look at the layout in KLayout with the kit's technology and layer colours:
 
     klayout -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/gds/sa_cache_bank.gds
 
-Other targets: `make cells` copies the netlist just built into cells/, which signoff compares with a fresh build. `make review DECK=NAME` runs the ngspice deck doc/review/NAME.sp. `make png` draws doc/layout/sa_cache_bank.png with KLayout. `make mc` runs the offset bench on 500 mismatch samples at tt (`signoff sim signoff/sa_cache_bank.toml offset --corner tt --samples 500`, 37 minutes on 5 cores for the first layout, whose record doc/offset still is), installs matplotlib into .venv, and writes the histogram and the sigma with its 95 % interval to doc/offset/.
+Other targets: `make cells` copies the netlist just built into cells/, which signoff compares with a fresh build. `make review DECK=NAME` runs the ngspice deck doc/review/NAME.sp. `make png` draws doc/layout/sa_cache_bank.png with KLayout. `make mc` runs the offset bench on 500 mismatch samples at tt (`signoff sim signoff/sa_cache_bank.toml offset --corner tt --samples 500`, 28 minutes on 8 cores for the second floorplan form, 2026-12-25), installs matplotlib into .venv, and writes the histogram and the sigma with its 95 % interval to doc/offset/.
 
 ## Benches
 

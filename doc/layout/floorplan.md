@@ -56,6 +56,7 @@ The figures come from `signoff run signoff/sa_cache_bank.toml` on this layout (2
 | Kickback with a 250 ps EN edge, ff_hot | 38.8 to 39.0 mV | 7.83 mV |
 | Systematic offset, tt | −1.22 mV | 0.76 mV |
 | Offset sigma, 40 samples at tt | 33.7 mV | 31.0 mV |
+| Offset sigma, 500 samples at tt (`make mc`, doc/offset) | | 35.7 mV, mean −0.19 mV, all 500 inside ±100 mV |
 
 The schematic resolves in 428 ps at tt (`signoff sim signoff/sa_cache_bank.toml decide --corner tt --schematic`, 2026-12-25), so the extracted figure is 1.74 times the schematic's, against the 1.3 that the floorplan aims for. One offset search takes 10.8 s on this extraction at tt (21.7 s for the bench's two searches, ngspice on one core), against 13.6 s on the first layout.
 
