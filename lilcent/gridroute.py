@@ -281,20 +281,23 @@ def _cramped(routes, uses, wide):
     cramped = set()
     for net, found in uses.items():
         for layer in ("m2", "m4"):
-            by_level = {}
-            for kind, i, level in found:
-                if kind == layer:
-                    by_level.setdefault(level, []).append(i)
-            for level, points in by_level.items():
-                for run in runs_of(sorted(points)):
-                    if layer == "m2" and any((i, level) in wide for i in run):
-                        continue
-                    room = [j for j in range(run[0] - 2, run[-1] + 3)
-                            if j not in run and _room(routes, taken, layer, net, j, level)]
-                    grow = [j for j in room if run[0] - 2 <= j < run[0] or run[-1] < j <= run[-1] + 2]
-                    if run[-1] - run[0] + len(_reach(run, grow)) < STEPS_FOR_AREA:
-                        cramped.update((layer, i, level) for i in run)
+            for level, run in _level_runs((i, level) for kind, i, level in found if kind == layer):
+                if layer == "m2" and any((i, level) in wide for i in run):
+                    continue
+                room = [j for j in range(run[0] - 2, run[-1] + 3)
+                        if j not in run and _room(routes, taken, layer, net, j, level)]
+                grow = [j for j in room if run[0] - 2 <= j < run[0] or run[-1] < j <= run[-1] + 2]
+                if run[-1] - run[0] + len(_reach(run, grow)) < STEPS_FOR_AREA:
+                    cramped.update((layer, i, level) for i in run)
     return cramped
+
+
+def _level_runs(points):
+    """(level, run) for every run of neighbouring points on each level, levels in the order first met."""
+    by_level = {}
+    for i, level in points:
+        by_level.setdefault(level, []).append(i)
+    return [(level, run) for level, found in by_level.items() for run in runs_of(sorted(found))]
 
 
 def _reach(run, free):
@@ -329,23 +332,18 @@ def widen(routes, net, wide=()):
     points; a run that holds one of the points in wide is drawn wide instead."""
     for layer in ("m2", "m4"):
         found = routes.used.setdefault(layer, {})
-        runs = {}
-        for (i, level), owner in sorted(found.items()):
-            if owner == net:
-                runs.setdefault(level, []).append(i)
-        for level, points in runs.items():
-            for run in runs_of(sorted(points)):
-                if layer == "m2" and any((i, level) in wide for i in run):
-                    continue
-                while run[-1] - run[0] < STEPS_FOR_AREA:
-                    for candidate in (run[-1] + 1, run[0] - 1):
-                        if _free(routes, layer, net, candidate, level):
-                            found[(candidate, level)] = net
-                            run = sorted(run + [candidate])
-                            break
-                    else:
-                        raise GridError(f"{net}: a {layer} run at y = {routes.grid.levels[level]} is too short "
-                                        "and has no room to grow")
+        for level, run in _level_runs(point for point, owner in sorted(found.items()) if owner == net):
+            if layer == "m2" and any((i, level) in wide for i in run):
+                continue
+            while run[-1] - run[0] < STEPS_FOR_AREA:
+                for candidate in (run[-1] + 1, run[0] - 1):
+                    if _free(routes, layer, net, candidate, level):
+                        found[(candidate, level)] = net
+                        run = sorted(run + [candidate])
+                        break
+                else:
+                    raise GridError(f"{net}: a {layer} run at y = {routes.grid.levels[level]} is too short "
+                                    "and has no room to grow")
 
 
 def _free(routes, layer, net, i, level):

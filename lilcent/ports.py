@@ -1,10 +1,9 @@
 import gdstk
 
 from . import generator, place, route, supplies
+from .circuit import LABELLED
 from .geometry import snap
-from .route import gate_contact
 
-LABELLED = ("hbl", "hblb", "x", "y", "tail", "ox", "oy")
 PIN_HEIGHT = 0.5
 TRUNK_SPACE = 0.41
 

@@ -296,10 +296,15 @@ def _gate_down(routing, row, net, column, run=""):
     routing.canvas.column(net, column, y, run=run)
 
 
-def _inner(columns, net, run):
-    """The inner column of a latch output in one quad; each quad has its own run, so the inner columns of
-    ox and oy stay within the quad and do not run beside the outer columns of the other output."""
-    return (columns["ox_in"] if net == "ox" else -columns["ox_in"]), run
+def _outer(columns, net):
+    """The outer column of a latch output, left for ox and its image for oy."""
+    return columns["ox_out"] if net == "ox" else -columns["ox_out"]
+
+
+def _inner(columns, net):
+    """The inner column of a latch output; each quad draws its own run of it, so the inner columns of ox
+    and oy stay within the quad and do not run beside the outer columns of the other output."""
+    return columns["ox_in"] if net == "ox" else -columns["ox_in"]
 
 
 def route_latch_n(routing, columns):
@@ -315,8 +320,8 @@ def route_latch_n(routing, columns):
         join(routing, net, y_first, [pin], pin.x)
         join(routing, net, y_second, routing.find(second, "diffusion", net), -sign * columns["x_out"])
     for net in ("ox", "oy"):
-        _gate_down(routing, first, net, *_inner(columns, net, "n"))
-        _gate_down(routing, second, net, columns["ox_out"] if net == "ox" else -columns["ox_out"])
+        _gate_down(routing, first, net, _inner(columns, net), "n")
+        _gate_down(routing, second, net, _outer(columns, net))
     for row in (first, second):
         _tie(routing, row, "VSS")
 
@@ -331,8 +336,7 @@ def _quad_jumpers(routing, columns, low, run, lower):
     canvas = routing.canvas
     for net in ("ox", "oy"):
         y = low if net == lower else snap(low + LATCH_JUMPER_GAP + canvas.rules.metal_width)
-        outer = columns["ox_out"] if net == "ox" else -columns["ox_out"]
-        inner, _ = _inner(columns, net, run)
+        outer, inner = _outer(columns, net), _inner(columns, net)
         for x, key in ((outer, ""), (inner, run)):
             canvas.column(net, x, y, run=key)
             canvas.via(3, x, y, net)
@@ -359,11 +363,10 @@ def route_latch_p(routing, columns):
         join(routing, net, y, routing.find(xy, "diffusion", net), sign * columns["x_out"])
     first, second = "latch_p_1", "latch_p_2"
     for net in ("ox", "oy"):
-        outer = columns["ox_out"] if net == "ox" else -columns["ox_out"]
+        outer, inner = _outer(columns, net), _inner(columns, net)
         join(routing, net, routing.strap_centre(first), routing.find(first, "diffusion", net), outer)
-        inner, run = _inner(columns, net, "p")
-        join(routing, net, routing.strap_centre(second), routing.find(second, "diffusion", net), inner, run=run)
-        _gate_down(routing, first, net, inner, run)
+        join(routing, net, routing.strap_centre(second), routing.find(second, "diffusion", net), inner, run="p")
+        _gate_down(routing, first, net, inner, "p")
         _gate_down(routing, second, net, outer)
     # the jumpers lie either side of the middle between the two gate levels, where the pt branch runs,
     # so both see the same pt
@@ -426,7 +429,7 @@ def route_inverters(routing, columns):
     for sign in (-1, 1):
         for net in ("ox", "oy"):
             xs = sorted(x for x, other in gates.items() if other == net and x * sign > 0)
-            outer = columns["ox_out"] if net == "ox" else -columns["ox_out"]
+            outer = _outer(columns, net)
             if outer * sign > 0:
                 for x in xs:
                     _contact(canvas, x, y, net)
@@ -434,7 +437,7 @@ def route_inverters(routing, columns):
                 canvas.via(2, outer, y, net)
                 canvas.column(net, outer, y)
                 continue
-            inner, run = _inner(columns, net, "p")
+            inner, run = _inner(columns, net), "p"
             for x in xs:
                 _contact(canvas, x, y, net, via=False)
             low, high = min(xs + [inner]), max(xs + [inner])

@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import yaml
+
 CELL = "sa_cache_bank"
 WIRED = ("x", "y", "hbl", "hblb", "q", "qb", "en", "ox", "oy")
 HOLD_NODES = ("hbl", "hblb")
@@ -186,7 +188,6 @@ def neighbours(extracted, net, count=NEIGHBOURS):
 
 def read_lengths(path):
     """The routed lengths that the place step wrote, net to metal to um."""
-    import yaml
     path = Path(path)
     if not path.is_file():
         raise WiringError(f"{path}: no routed lengths; the place step writes them")
