@@ -156,15 +156,18 @@ def _latch_n_rows(parts):
 
 
 def _latch_p_rows(parts):
+    """The PMOS quad in the NMOS quad's form: the lower row has each output's drain outer and VDD inner,
+    the upper row VDD outer and the drains inner, so that each half routes in Metal1 without a crossing.
+    The output precharge devices sit at the rows' ends."""
     devices, sizes, swap = parts["devices"], parts["sizes"], parts["swap"]
     precharge_xy = strip("precharge_xy", [devices[name] for name in ("M11", "M11", "M10", "M10")], sizes,
                          pair="precharge_xy")
-    latch = strip("latch_p_1", [devices["M5"], devices["M6"]], sizes, 1, pair="latch_p")
+    first = half("latch_p_1", devices["M5"], sizes, "ox", "latch_p")
+    second = half("latch_p_2", devices["M6"], sizes, "VDD", "latch_p")
     out = single("precharge_out_1", devices["M8"], sizes, "ox", "precharge_out")
     rows = [_centre("precharge_xy", "pmos", "well", "down", precharge_xy, swap),
-            _centre("latch_p_1", "pmos", "well", "up", latch, swap, [out]),
-            _centre("latch_p_2", "pmos", "well", "down", _exchanged(latch, "latch_p_2", swap), swap,
-                    [_exchanged(out, "precharge_out_2", swap)])]
+            _split("latch_p_1", "pmos", "well", "up", first, swap, [out]),
+            _split("latch_p_2", "pmos", "well", "down", second, swap, [_exchanged(out, "precharge_out_2", swap)])]
     return rows + _inverter_rows(devices, sizes, swap)
 
 

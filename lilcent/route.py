@@ -159,20 +159,26 @@ def core_columns(routing):
     return columns
 
 
-def _tie(routing, row, rail):
-    """Every dummy of the row gets a gate contact tied in Metal1 to its rail diffusion at the row's end."""
+def _tie(routing, row, rail, aside=False):
+    """Every dummy of the row gets a gate contact tied in Metal1 to its rail diffusion at the row's end;
+    aside puts the contact over the rail diffusion itself, as narrow as the strap, so that a Metal1 line
+    on the dummy's other side passes only the strap."""
     canvas = routing.canvas
     index = routing.row(row)
-    level = routing.levels[index]
     for item in [item for item in routing.placed if item.row == index]:
         for finger in item.segment.fingers:
             if not finger.dummy:
                 continue
-            pin = place.Pin(rail, item.gate(finger), "gate", index, [finger], item)
-            x, y = gate_contact(routing, pin)
-            outer = item.x(finger) + (item.variant.columns[0] if finger.left == rail else item.variant.columns[1])
+            sides = [item.x(finger) + offset for offset, net in zip(item.variant.columns, (finger.left, finger.right))
+                     if net == rail]
+            outer = max(sides, key=abs)
             column = next(p for p in routing.pins if p.kind == "diffusion" and p.row == index
                           and abs(p.x - outer) < 1e-6)
+            pin = place.Pin(rail, item.gate(finger), "gate", index, [finger], item)
+            if aside:
+                strap_to(routing, column, _narrow_contact(routing, pin, outer, outer))
+                continue
+            x, y = gate_contact(routing, pin)
             strap_to(routing, column, y)
             canvas.add("Metal1", min(x, outer) - 0.08, y - canvas.rules.pad_long / 2, max(x, outer) + 0.08,
                        y + canvas.rules.pad_long / 2, rail)
@@ -261,9 +267,12 @@ def _jumpers(routing, columns, high):
     image of what the other crosses."""
     canvas = routing.canvas
     pitch = canvas.rules.metal_pitch
-    for net, y, sign in (("x", snap(high - pitch), 1), ("y", snap(high - 2 * pitch), -1)):
+    low = snap(high - 2 * pitch)
+    for net, y, sign in (("x", snap(high - pitch), 1), ("y", low, -1)):
         inner, outer = sign * columns["x_in"], sign * columns["x_out"]
         for x in (inner, outer):
+            # both nets' columns reach the lower jumper, so that each jumper has the same columns beside it
+            canvas.column(net, x, low)
             canvas.column(net, x, y)
             canvas.via(3, x, y, net)
             canvas.landing("Metal4", x, y, net, along="x")
@@ -286,16 +295,6 @@ def route_hold_columns(routing, columns):
         canvas.wire("Metal4", inner, y, outer, y, net)
 
 
-def _gate_down(routing, row, net, column, run=""):
-    """The gate group of net in row, contacted and carried by a Metal2 stub to its column."""
-    pin = routing.find(row, "gate", net)[0]
-    x, y = gate_contact(routing, pin)
-    routing.canvas.via(1, x, y, net)
-    stub(routing, net, y, x, column)
-    routing.canvas.via(2, column, y, net)
-    routing.canvas.column(net, column, y, run=run)
-
-
 def _outer(columns, net):
     """The outer column of a latch output, left for ox and its image for oy."""
     return columns["ox_out"] if net == "ox" else -columns["ox_out"]
@@ -307,48 +306,110 @@ def _inner(columns, net):
     return columns["ox_in"] if net == "ox" else -columns["ox_in"]
 
 
+# a quad's gate contact sits this far from its gate toward the Metal1 line it joins, so that the line of
+# the other output passes beside it
+CONTACT_SHIFT = 0.11
+
+
+def _narrow_contact(routing, pin, x, line):
+    """The gate group's poly carried to a contact at x on the pad level, with Metal1 no wider than the
+    contact, run over to the Metal1 line at line."""
+    canvas, rules = routing.canvas, routing.canvas.rules
+    level = routing.levels[pin.row]
+    y = level.pad()
+    variant = pin.placed.variant
+    for finger in pin.fingers:
+        x0, x1 = pin.placed.x(finger) + variant.gate[0], pin.placed.x(finger) + variant.gate[2]
+        base = level.origin_y(variant)
+        end = base + (variant.gate[3] if level.gates == "up" else variant.gate[1])
+        canvas.add("GatPoly", x0, end, x1, y, "")
+    pad, contact = rules.poly_pad, rules.contact
+    canvas.add("GatPoly", x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2, "")
+    for finger in pin.fingers:
+        x0, x1 = pin.placed.x(finger) + variant.gate[0], pin.placed.x(finger) + variant.gate[2]
+        if x1 < x - pad / 2 or x0 > x + pad / 2:
+            canvas.add("GatPoly", min(x0, x - pad / 2), y - pad / 2, max(x1, x + pad / 2), y + pad / 2, "")
+    canvas.add("Cont", x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2, pin.net)
+    half = snap(contact / 2 + rules.m1_end)
+    width = rules.m1_width / 2
+    canvas.add("Metal1", min(x - contact / 2, line - width), y - half, max(x + contact / 2, line + width), y + half,
+               pin.net)
+    return y
+
+
+def _line(routing, net, x, y0, y1):
+    half = routing.canvas.rules.m1_width / 2
+    routing.canvas.add("Metal1", x - half, min(y0, y1), x + half, max(y0, y1), net)
+
+
+def _strap_end(routing, pin, toward):
+    """The end of the pin's diffusion strap that faces height toward."""
+    variant = pin.placed.variant
+    base = routing.levels[pin.row].origin_y(variant)
+    low, high = base + variant.metal[0], base + variant.metal[1]
+    return high if toward > high else low
+
+
+def _latch_pin(routing, row, kind, net):
+    """The one pin of net in the latch segments of a quad row, leaving out the precharge beside them."""
+    found = [pin for pin in routing.find(row, kind, net) if pin.placed.segment.name.startswith(row)]
+    if len(found) != 1:
+        raise RouteError(f"row {row} has {len(found)} latch {kind} pins on {net}, not one")
+    return found[0]
+
+
+def _quad_lines(routing, first, second, net):
+    """The half of a quad where net has the outer drain of the lower row, in Metal1: net climbs from that
+    drain to its gate contact in the upper row, and the other output climbs from its gate contact in the
+    lower row to its inner drain in the upper row, so the two lines never cross."""
+    other = {"ox": "oy", "oy": "ox"}[net]
+    outer = _latch_pin(routing, first, "diffusion", net)
+    inner = _latch_pin(routing, second, "diffusion", other)
+    gate_high = _latch_pin(routing, second, "gate", net)
+    gate_low = _latch_pin(routing, first, "gate", other)
+    sign = 1 if outer.x > 0 else -1
+    high = _narrow_contact(routing, gate_high, snap(gate_high.x + sign * CONTACT_SHIFT), outer.x)
+    low = _narrow_contact(routing, gate_low, snap(gate_low.x - sign * CONTACT_SHIFT), inner.x)
+    half = snap(routing.canvas.rules.contact / 2 + routing.canvas.rules.m1_end)
+    _line(routing, net, outer.x, _strap_end(routing, outer, high), high + half)
+    _line(routing, other, inner.x, low - half, _strap_end(routing, inner, low))
+    return outer.x, inner.x, low, high
+
+
+def _quad(routing, first, second, lower):
+    """Both halves of a quad in Metal1 and the one crossing: each output's two lines are joined by a
+    Metal2 bar across the axis at one of the two gate levels, lower naming the output whose bar lies
+    below."""
+    canvas = routing.canvas
+    lines = {}
+    for net in ("ox", "oy"):
+        lines[net] = _quad_lines(routing, first, second, net)
+    for net, other in (("ox", "oy"), ("oy", "ox")):
+        outer, _, low, high = lines[net]
+        inner = lines[other][1]
+        y = low if net == lower else high
+        for x in (outer, inner):
+            canvas.landing("Metal1", x, y, net)
+            canvas.via(1, x, y, net)
+        canvas.wire("Metal2", outer, y, inner, y, net)
+
+
 def route_latch_n(routing, columns):
     first, second = "latch_n_1", "latch_n_2"
     y_first, y_second = routing.strap_centre(first), routing.strap_centre(second)
     for net in ("ox", "oy"):
         pin = routing.find(first, "diffusion", net)[0]
         join(routing, net, y_first, [pin], pin.x)
-        pin = routing.find(second, "diffusion", net)[0]
-        join(routing, net, y_second, [pin], pin.x, run="n")
     for net, sign in (("x", -1), ("y", 1)):
         pin = routing.find(first, "diffusion", net)[0]
-        join(routing, net, y_first, [pin], pin.x)
+        below = min(routing.find("input_2", "diffusion", net), key=lambda other: abs(other.x - pin.x))
+        half = routing.canvas.rules.m1_width / 2
+        routing.canvas.add("Metal1", min(pin.x, below.x) - half, _strap_end(routing, below, y_first),
+                           max(pin.x, below.x) + half, _strap_end(routing, pin, 0.0), net)
         join(routing, net, y_second, routing.find(second, "diffusion", net), -sign * columns["x_out"])
-    for net in ("ox", "oy"):
-        _gate_down(routing, first, net, _inner(columns, net), "n")
-        _gate_down(routing, second, net, _outer(columns, net))
+    _quad(routing, first, second, "oy")
     for row in (first, second):
-        _tie(routing, row, "VSS")
-
-
-LATCH_JUMPER_GAP = 0.7
-
-
-def _quad_jumpers(routing, columns, low, run, lower):
-    """Metal4 joins each latch output between its outer column and its inner column of one quad, once,
-    the lower jumper at low and the upper one a gap of LATCH_JUMPER_GAP above it; lower names the output
-    whose jumper lies below."""
-    canvas = routing.canvas
-    for net in ("ox", "oy"):
-        y = low if net == lower else snap(low + LATCH_JUMPER_GAP + canvas.rules.metal_width)
-        outer, inner = _outer(columns, net), _inner(columns, net)
-        for x, key in ((outer, ""), (inner, run)):
-            canvas.column(net, x, y, run=key)
-            canvas.via(3, x, y, net)
-            canvas.landing("Metal4", x, y, net, along="x")
-        canvas.wire("Metal4", outer, y, inner, y, net)
-
-
-def route_latch_jumpers(routing, columns):
-    """The NMOS quad's jumpers lie between its two rows' straps, ox below, clear of the pt stack over the
-    quad; the PMOS quad's, drawn with its rows, put oy below, so that what one output gains beside the
-    lower jumper the other gains in the other quad."""
-    _quad_jumpers(routing, columns, routing.level("latch_n_1").pad(), "n", "ox")
+        _tie(routing, row, "VSS", aside=True)
 
 
 def latch_p_middle(routing):
@@ -363,18 +424,20 @@ def route_latch_p(routing, columns):
         join(routing, net, y, routing.find(xy, "diffusion", net), sign * columns["x_out"])
     first, second = "latch_p_1", "latch_p_2"
     for net in ("ox", "oy"):
-        outer, inner = _outer(columns, net), _inner(columns, net)
-        join(routing, net, routing.strap_centre(first), routing.find(first, "diffusion", net), outer)
-        join(routing, net, routing.strap_centre(second), routing.find(second, "diffusion", net), inner, run="p")
-        _gate_down(routing, first, net, inner, "p")
-        _gate_down(routing, second, net, outer)
-    # the jumpers lie either side of the middle between the two gate levels, where the pt branch runs,
-    # so both see the same pt
-    half = (LATCH_JUMPER_GAP + routing.canvas.rules.metal_width) / 2
-    middle = latch_p_middle(routing)
-    _quad_jumpers(routing, columns, snap(middle - half), "p", "oy")
+        join(routing, net, routing.strap_centre(first), routing.find(first, "diffusion", net), _outer(columns, net))
+        y = routing.strap_centre(second)
+        pins = routing.find(second, "diffusion", net)
+        for pin in pins:
+            land(routing, pin, y)
+        inner = _inner(columns, net)
+        xs = [pin.x for pin in pins] + [inner]
+        stub(routing, net, y, min(xs), max(xs))
+        routing.canvas.column(net, inner, y, "Metal2", run="p")
+    # oy's bar lies below here and ox's in the NMOS quad, so that each output has one lower bar; the pt
+    # branch runs halfway between the two bars
+    _quad(routing, first, second, "oy")
     for row in (first, second):
-        _tie(routing, row, "VDD")
+        _tie(routing, row, "VDD", aside=True)
     for row in (xy, first, second):
         for pin in routing.find(row, "gate", "pt"):
             gate_contact(routing, pin)
@@ -442,8 +505,8 @@ def route_inverters(routing, columns):
                 _contact(canvas, x, y, net, via=False)
             low, high = min(xs + [inner]), max(xs + [inner])
             canvas.add("Metal1", low - 0.16, y - half, high + 0.16, y + half, net)
-            canvas.stack(inner, y, net, 1, 3, alone=(2,))
-            canvas.column(net, inner, y, run=run)
+            canvas.stack(inner, y, net, 1, 2)
+            canvas.column(net, inner, y, "Metal2", run=run)
     _inverter_outputs(routing, columns)
 
 
@@ -485,8 +548,8 @@ def build(rows, variant_of, rules):
     routing = Routing(rows, placed, levels, place.pins(placed), Canvas(rules), height,
                       index={row.name: index for index, row in enumerate(rows)})
     columns = core_columns(routing)
-    for step in (route_switch, route_tail, route_input, route_hold_columns, route_latch_n, route_latch_jumpers,
-                 route_latch_p, route_inverters):
+    for step in (route_switch, route_tail, route_input, route_hold_columns, route_latch_n, route_latch_p,
+                 route_inverters):
         step(routing, columns)
     routing.half_width = supplies.half_width(routing)
     inner, _, bottom, top = supplies.ring(routing)
