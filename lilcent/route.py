@@ -358,6 +358,14 @@ def _latch_pin(routing, row, kind, net):
     return found[0]
 
 
+def check_planar(net, outer, gates, inner):
+    """A quad half routes in Metal1 only when the lower row's drain of net lies outermost, the upper row's
+    drain of the other output innermost and both gates between them, all on one side of the axis."""
+    if not all(outer * x > 0 for x in gates + [inner]) or not all(abs(outer) > abs(x) > abs(inner) for x in gates):
+        raise RouteError(f"the quad half of {net} has its drain at {outer}, the gates at {gates} and the other "
+                         f"output's drain at {inner}, so its Metal1 lines would cross")
+
+
 def _quad_lines(routing, first, second, net):
     """The half of a quad where net has the outer drain of the lower row, in Metal1: net climbs from that
     drain to its gate contact in the upper row, and the other output climbs from its gate contact in the
@@ -367,6 +375,7 @@ def _quad_lines(routing, first, second, net):
     inner = _latch_pin(routing, second, "diffusion", other)
     gate_high = _latch_pin(routing, second, "gate", net)
     gate_low = _latch_pin(routing, first, "gate", other)
+    check_planar(net, outer.x, [gate_high.x, gate_low.x], inner.x)
     sign = 1 if outer.x > 0 else -1
     high = _narrow_contact(routing, gate_high, snap(gate_high.x + sign * CONTACT_SHIFT), outer.x)
     low = _narrow_contact(routing, gate_low, snap(gate_low.x - sign * CONTACT_SHIFT), inner.x)
@@ -433,8 +442,8 @@ def route_latch_p(routing, columns):
         xs = [pin.x for pin in pins] + [inner]
         stub(routing, net, y, min(xs), max(xs))
         routing.canvas.column(net, inner, y, "Metal2", run="p")
-    # oy's bar lies below here and ox's in the NMOS quad, so that each output has one lower bar; the pt
-    # branch runs halfway between the two bars
+    # oy's bar lies below in both quads, so that the pt stack between the quads has ox's bar below it
+    # and oy's above it; the pt branch runs halfway between this quad's two bars
     _quad(routing, first, second, "oy")
     for row in (first, second):
         _tie(routing, row, "VDD", aside=True)
