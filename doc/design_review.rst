@@ -89,7 +89,7 @@ Findings of the first review
      - One schematic offset search took 8.8 s, a 40-sample Monte Carlo is 640 transients, and the CI budget left out sizing, gradient and fault runs.
      - medium
      - Sizing outside CI with a committed result; searches of 3 s or less; a CI budget on 2 cores that counts every run.
-     - .ci/run prints the time of the whole run. On a clean clone restricted to 2 cores it took 692 s with every bench, 551 s of it in the spec check; doc/benches/benches.md, section Run time, gives the time per bench. One offset search takes 13.6 s on the first layout and 10.8 s on the second floorplan form against the 3 s budget, and stands on signoff/pending (lilcent:budgets:offset_search).
+     - .ci/run prints the time of the whole run. On a clean clone restricted to 2 cores it took 692 s with every bench, 551 s of it in the spec check; doc/benches/benches.md, section Run time, gives the time per bench. One offset search takes 13.6 s on the first layout and 9.2 s on the second floorplan form with its quads routed in Metal1, against the 3 s budget, and stands on signoff/pending (lilcent:budgets:offset_search).
 
 Cases of the second review
 --------------------------
@@ -174,7 +174,7 @@ The fourth table holds the findings P1 to P4 of the review of the changed plan (
    * - P1
      - A one-row ABBA latch strip with breaks does not balance its nodes: A's drains span more of the row and face the dummies.
      - The input pair and the latch pairs are drawn as rows of a half and its image with A and B exchanged, the rows of each pair abutting; every build checks that the two devices of each critical pair have drains of equal span with mirrored neighbours (lilcent/place.py).
-     - tests/test_balance.py (a one-row ABBA strip fails in both orders, a half and its image passes), the nodecap rows and the systematic-offset row (0.76 mV at tt, on signoff/met).
+     - tests/test_balance.py (a one-row ABBA strip fails in both orders, a half and its image passes), the nodecap rows and the systematic-offset row (0.46 mV at tt, on signoff/met); tests/test_quads.py checks that each quad's Metal1 maps onto itself under the mirror with ox and oy exchanged, and that a quad half whose drains lie in the wrong order is refused.
    * - P2
      - The closed p+ ring and abutted NMOS and PMOS rows contradict each other.
      - The ring encloses the tail, the input pair and the latch NMOS quad; the cross-coupled gates join in metal; the ring's height counts in the area.

@@ -73,10 +73,9 @@ class Canvas:
         else:
             raise CanvasError(f"{net}: wire from ({x0}, {y0}) to ({x1}, {y1}) is not straight")
 
-    def column(self, net, x, y, layer="Metal3", run=""):
-        """Grow the column of net at x to reach y; drawn by draw_columns. Landings of one net at one x
-        with different run names grow separate columns."""
-        key = (net, snap(x), layer, run)
+    def column(self, net, x, y, layer="Metal3"):
+        """Grow the column of net at x to reach y; drawn by draw_columns."""
+        key = (net, snap(x), layer)
         if key in self.drawn and not self.drawn[key][0] <= y <= self.drawn[key][1]:
             raise CanvasError(f"the {layer} column of {net} at x = {x} was drawn before it reached y = {y}")
         column = self.columns.get(key)

@@ -126,10 +126,10 @@ def stub(routing, net, y, x0, x1, metal="Metal2"):
     routing.canvas.wire(metal, low, y, high, y, net)
 
 
-def join(routing, net, y, pins, column, run="", upright=True):
+def join(routing, net, y, pins, column, upright=True, layer="Metal3"):
     """Land each pin at y, run a Metal2 stub over them and the column's x, and drop the column there; a
     lone diffusion pin under its column gets an upright landing of full area instead of a stub, unless
-    upright is false."""
+    upright is false. A Metal2 column grows straight from the stub."""
     if upright and len(pins) == 1 and pins[0].kind == "diffusion" and abs(pins[0].x - column) < 1e-6:
         land(routing, pins[0], y, 2, alone=(2,))
     else:
@@ -137,8 +137,9 @@ def join(routing, net, y, pins, column, run="", upright=True):
             land(routing, pin, y)
         xs = [pin.x for pin in pins] + [column]
         stub(routing, net, y, min(xs), max(xs))
-    routing.canvas.via(2, column, y, net)
-    routing.canvas.column(net, column, y, run=run)
+    if layer != "Metal2":
+        routing.canvas.via(2, column, y, net)
+    routing.canvas.column(net, column, y, layer)
 
 
 # columns of the core
@@ -296,13 +297,13 @@ def route_hold_columns(routing, columns):
 
 
 def _outer(columns, net):
-    """The outer column of a latch output, left for ox and its image for oy."""
+    """The trunk of a latch output, left for ox and its image for oy."""
     return columns["ox_out"] if net == "ox" else -columns["ox_out"]
 
 
 def _inner(columns, net):
-    """The inner column of a latch output; each quad draws its own run of it, so the inner columns of ox
-    and oy stay within the quad and do not run beside the outer columns of the other output."""
+    """The inner column of a latch output, a Metal2 run from the PMOS quad's upper-row drain to the
+    inverters."""
     return columns["ox_in"] if net == "ox" else -columns["ox_in"]
 
 
@@ -409,12 +410,14 @@ def route_latch_n(routing, columns):
     for net in ("ox", "oy"):
         pin = routing.find(first, "diffusion", net)[0]
         join(routing, net, y_first, [pin], pin.x)
+    # x and y drop in Metal1 straight onto the inner drain of the input row below
+    half = routing.canvas.rules.m1_width / 2
     for net, sign in (("x", -1), ("y", 1)):
         pin = routing.find(first, "diffusion", net)[0]
         below = min(routing.find("input_2", "diffusion", net), key=lambda other: abs(other.x - pin.x))
-        half = routing.canvas.rules.m1_width / 2
         routing.canvas.add("Metal1", min(pin.x, below.x) - half, _strap_end(routing, below, y_first),
-                           max(pin.x, below.x) + half, _strap_end(routing, pin, 0.0), net)
+                           max(pin.x, below.x) + half, _strap_end(routing, pin, routing.level("input_2").top),
+                           net)
         join(routing, net, y_second, routing.find(second, "diffusion", net), -sign * columns["x_out"])
     _quad(routing, first, second, "oy")
     for row in (first, second):
@@ -434,14 +437,8 @@ def route_latch_p(routing, columns):
     first, second = "latch_p_1", "latch_p_2"
     for net in ("ox", "oy"):
         join(routing, net, routing.strap_centre(first), routing.find(first, "diffusion", net), _outer(columns, net))
-        y = routing.strap_centre(second)
-        pins = routing.find(second, "diffusion", net)
-        for pin in pins:
-            land(routing, pin, y)
-        inner = _inner(columns, net)
-        xs = [pin.x for pin in pins] + [inner]
-        stub(routing, net, y, min(xs), max(xs))
-        routing.canvas.column(net, inner, y, "Metal2", run="p")
+        join(routing, net, routing.strap_centre(second), routing.find(second, "diffusion", net),
+             _inner(columns, net), layer="Metal2")
     # oy's bar lies below in both quads, so that the pt stack between the quads has ox's bar below it
     # and oy's above it; the pt branch runs halfway between this quad's two bars
     _quad(routing, first, second, "oy")
@@ -509,13 +506,13 @@ def route_inverters(routing, columns):
                 canvas.via(2, outer, y, net)
                 canvas.column(net, outer, y)
                 continue
-            inner, run = _inner(columns, net), "p"
+            inner = _inner(columns, net)
             for x in xs:
                 _contact(canvas, x, y, net, via=False)
             low, high = min(xs + [inner]), max(xs + [inner])
             canvas.add("Metal1", low - 0.16, y - half, high + 0.16, y + half, net)
             canvas.stack(inner, y, net, 1, 2)
-            canvas.column(net, inner, y, "Metal2", run=run)
+            canvas.column(net, inner, y, "Metal2")
     _inverter_outputs(routing, columns)
 
 

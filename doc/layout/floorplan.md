@@ -16,9 +16,9 @@ The rows follow the kit's sense-amplifier cell in their order: the switches with
 | hold | open | hold capacitors M14 M14 M15 M15 | centred strip |
 | tail | p+ ring | M7, four fingers with the tail diffusion at both ends and in the middle | centred strip |
 | input_1, input_2 | p+ ring | the input pair as BBAA over AABB, one dummy at each outer end | each row a half and its image |
-| latch_n_1, latch_n_2 | p+ ring | the latch NMOS quad, M3 and M4 with a break at the axis | each row a half and its image |
+| latch_n_1, latch_n_2 | p+ ring | the latch NMOS quad, M3 and M4 with a break at the axis; the drains outer in the lower row (ox, oy) and inner in the upper row | each row a half and its image |
 | precharge_xy | NWell | M11 M11 M10 M10 | centred strip |
-| latch_p_1, latch_p_2 | NWell | the latch PMOS quad with the ox and oy precharge devices at its ends | centred strip with side pairs |
+| latch_p_1, latch_p_2 | NWell | the latch PMOS quad in the NMOS quad's form, M5 and M6 with a break at the axis, the drains outer in the lower row and inner in the upper row, and the ox and oy precharge devices at its ends | each row a half and its image, with side pairs |
 | inverter_p | NWell | M18 and M19 as ABB and its image AAB (A is M18, on ox) | a half and its image |
 | inverter_n | open | M16 and M17 as AB under the PMOS row's outer two positions, and its image | a half and its image |
 | generator_nmos, generator_pmos | open, and an NWell of its own | the phase generator, its segments in the order that keeps its nets shortest | packed |
@@ -29,36 +29,53 @@ The inverter rows are the only rows whose pairs are both mirror images and centr
 
 ## Routing
 
-Each latch node is joined in Metal1 and Metal2 within its rows. The latch outputs run on four Metal3 columns (ox at −0.765 um and +0.255 um, oy at their images), the inner two only within each quad, and each quad crosses ox and oy once in Metal4, with the lower jumper ox in the NMOS quad and oy in the PMOS quad. x and y cross once in Metal4 over the lower input row, and the hold nodes once over the hold capacitors. The inverters' gates are contacted at one level between their rows. On each side one output's single gate line is joined in Metal2 to its outer column, and the other output's two neighbouring lines are joined in Metal1 to its inner column, which rises from the PMOS quad. Q and QB cross once in Metal4, Q at the PMOS row's strap and QB at the NMOS row's, and climb over the generator in Metal5 to Metal2 pins on the output edge. The tail phase pt comes down the axis in Metal5 to the tail, the precharge row and the PMOS quad, whose branch runs halfway between the quad's two jumpers, and the switch phase ps comes down in a Metal5 pair beside it to the switch gates.
+Each latch quad is routed in Metal1 within each half. In the lower row one output's drain lies outermost, in the upper row the other output's drain lies innermost, and both gates lie between them, so the two outputs' lines in the gate channel never cross. The output whose drain is outer climbs from it to its gate contact at the upper gate level, and the other output climbs from its gate contact at the lower gate level to its drain. Each of these gate contacts sits 0.11 um off its gate toward the line it joins, with Metal1 no wider than the contact, so that the other output's line passes 0.2 um away. `route.check_planar` refuses a quad half whose drains and gates lie in another order. The dummies of the quad rows are contacted over their rail diffusion's strap, which keeps the rail 0.35 um from the outer line.
 
-A jumper that lies over its twin sees the Metal4 below it and the twin the Metal4 above it. On the first run of this form the extracted coupling of ox to x and of oy to pt differed by 0.02 to 0.04 fF from their images for that reason, which put the systematic offset at −8 to −11 mV whichever jumper lay lower. A Metal4 screen on VDD across the block in every gap of 0.8 to 2 um between two Metal4 groups (lilcent/supplies.py) leaves each jumper only its twin, and the systematic offset came to −0.5 mV, and to 0.76 mV with the inverter rows described above. The orientations of the crossings were chosen from runs of fifteen of their sixteen combinations without screens and six with them, all with the inverter rows' first form. With the screens in place, turning the hold nodes' crossing moved the offset by 0.3 mV, the PMOS quad's by 1.9 mV and the NMOS quad's by 3.0 mV.
+Each output's two halves are joined once in each quad by a Metal2 bar across the axis, oy's at the lower gate level and ox's at the upper one in both quads. The pt stack on the axis between the quads therefore has ox's bar below it and oy's above it, and the pt branch of the PMOS quad runs halfway between that quad's two bars. The outputs leave on one Metal3 trunk each (ox at −0.765 um, oy at its image) from the NMOS quad's lower row past the PMOS quad's lower row to the inverters, and the PMOS quad's upper-row drains rise to the inverters on Metal2 columns at ±0.255 um.
 
-EN enters at the top edge, beside Q and QB, and not at the bottom as the plan has it: the generator sits at the output edge, and an EN pin at the bottom would run the length of the block beside the bitline columns.
+x and y are joined in Metal1 from the NMOS quad's lower row to the input pair's upper row. They cross once in Metal4 over the upper input row, x's jumper above y's, and the columns of both nets reach the lower jumper, so that each jumper has the same columns beside it. The hold nodes cross once over the hold capacitors. The inverters' gates are contacted at one level between their rows. On each side one output's single gate line is joined in Metal2 to its trunk, and the other output's two neighbouring lines are joined in Metal1 to its Metal2 column. Q and QB cross once in Metal4, Q at the PMOS row's strap and QB at the NMOS row's, and climb over the generator in Metal5 to Metal2 pins on the output edge. The tail phase pt comes down the axis in Metal5 to the tail, the precharge row and the PMOS quad, and the switch phase ps comes down in a Metal5 pair beside it to the switch gates.
+
+A Metal4 screen on VDD crosses the block in every gap of 0.8 to 2 um between two Metal4 groups (lilcent/supplies.py). Without it a jumper that lies over its twin sees the Metal4 below it and the twin the Metal4 above it. With the latch crossings in Metal2 the screens fall over the hold row and between the PMOS quad's pt branch and Q's jumper.
+
+The systematic offset reacts to a few hundredths of a femtofarad of coupling that one output has and its image has not, so the crossings were chosen from runs of `signoff run signoff/sa_cache_bank.toml --only drc,lvs,pex` and the offset bench's deck at tt on the extracted netlist (2026-12-25). Each step below was kept.
+
+| Step | x / y | ox / oy | Systematic offset |
+|---|---|---|---|
+| Quads in Metal1, ox's bar lower in the NMOS quad | 4.14 / 4.19 fF | 7.53 / 7.48 fF | −17.5 mV |
+| oy's bar lower in both quads, each bar carried on to its mirror image | 4.15 / 4.21 fF | 7.95 / 8.02 fF | 4.8 mV |
+| Both nets' columns reach the lower x/y jumper | 4.19 / 4.19 fF | 7.95 / 7.97 fF | 0.3 mV |
+| x and y joined to the input rows in Metal1 | 3.82 / 3.83 fF | 7.85 / 7.81 fF | −4.8 mV |
+| The PMOS quad's upper drains rise on Metal2 | 3.80 / 3.80 fF | 7.28 / 7.28 fF | −0.9 mV |
+| Bars from their own line to their own line only | 3.79 / 3.81 fF | 6.80 / 6.83 fF | 0.2 mV |
+| Dummy contacts over the rail | 3.79 / 3.81 fF | 6.69 / 6.72 fF | 0.07 mV |
+
+In the first step the pt stack between the quads saw oy's bar from below and from above, so oy coupled 0.027 fF more to pt than ox, which alone gave about 7 mV; the bars that lie outside their own nets' lines give the NMOS quad's lower bar x and y and the upper bar only one of them. Three steps were tried and not kept: x and y climbing to the precharge row in Metal2 inside the trunks (x and y 1.1 % apart, −2.1 mV), no screens at all (−0.02 fF on ox, −1.8 mV), and one bar of each quad in Metal3 joined straight to its trunk (−0.08 fF on ox, with ox and oy 0.9 % apart or 1.5 mV).
 
 ## Measured
 
-The figures come from `signoff run signoff/sa_cache_bank.toml` on this layout (2026-12-25), against the first compact floorplan's run of the same day.
+The figures come from `signoff run signoff/sa_cache_bank.toml` on this layout (2026-12-25), against the first compact floorplan's run and the run of this form with its latch outputs on Metal3 columns, both of the same day.
 
-| Figure | First compact floorplan | This layout |
-|---|---|---|
-| Area (signoff's bounding box) | 371.5 um2 | 142.3 um2 (6.73 by 21.15 um) |
-| Wiring in all | 107 fF | 66.0 fF |
-| Wiring on x / y | 10.9 / 11.7 fF | 4.39 / 4.37 fF |
-| Wiring on ox / oy | 12.0 / 12.5 fF | 9.60 / 9.60 fF |
-| Wiring on hbl / hblb | 7.1 / 6.7 fF | 7.46 / 7.42 fF |
-| Wiring on Q / QB | 12.3 / 13.2 fF | 3.72 / 3.60 fF |
-| Bitline coupling to pt, ps and EN | 1.00, 0.78 and 0.53 fF | 0, 0.12 and 0 fF |
-| Routed length of x / ox | | 21.9 / 32.6 um |
-| Resolution, tt | 925 and 937 ps | 741 and 744 ps |
-| Resolution, all corners | 705 to 1393 ps | 573 to 1015 ps |
-| Energy, all corners | | 191 to 209 fJ |
-| Kickback, all corners | 38.3 to 39.8 mV | 7.1 to 7.8 mV |
-| Kickback with a 250 ps EN edge, ff_hot | 38.8 to 39.0 mV | 7.83 mV |
-| Systematic offset, tt | −1.22 mV | 0.76 mV |
-| Offset sigma, 40 samples at tt | 33.7 mV | 31.0 mV |
-| Offset sigma, 500 samples at tt (`make mc`, doc/offset) | | 35.7 mV, mean −0.19 mV, all 500 inside ±100 mV |
+| Figure | First compact floorplan | Latch outputs on Metal3 columns | This layout |
+|---|---|---|---|
+| Area (signoff's bounding box) | 371.5 um2 | 142.3 um2 | 142.3 um2 (6.73 by 21.15 um) |
+| Wiring in all | 107 fF | 66.0 fF | 61.2 fF |
+| Wiring on x / y | 10.9 / 11.7 fF | 4.39 / 4.37 fF | 3.79 / 3.81 fF |
+| Wiring on ox / oy | 12.0 / 12.5 fF | 9.60 / 9.60 fF | 6.69 / 6.72 fF |
+| Wiring on hbl / hblb | 7.1 / 6.7 fF | 7.46 / 7.42 fF | 7.45 / 7.41 fF |
+| Wiring on Q / QB | 12.3 / 13.2 fF | 3.72 / 3.60 fF | 3.66 / 3.63 fF |
+| Bitline coupling to pt, ps and EN | 1.00, 0.78 and 0.53 fF | 0, 0.12 and 0 fF | 0, 0.12 and 0 fF |
+| Routed length of x / ox | | 21.9 / 32.6 um | 20.5 / 27.8 um |
+| Resolution, tt | 925 and 937 ps | 741 and 744 ps | 667 and 666 ps |
+| Resolution, all corners | 705 to 1393 ps | 573 to 1015 ps | 516 to 879 ps |
+| Energy, all corners | | 191 to 209 fJ | 184 to 197 fJ |
+| Kickback, all corners | 38.3 to 39.8 mV | 7.1 to 7.8 mV | 7.1 to 7.8 mV |
+| Kickback with a 250 ps EN edge, ff_hot | 38.8 to 39.0 mV | 7.83 mV | 7.84 mV |
+| Systematic offset, tt | −1.22 mV | 0.76 mV | 0.46 mV |
+| Offset history, tt | | −0.42 mV | −0.39 mV |
+| Offset sigma, 40 samples at tt | 33.7 mV | 31.0 mV | 36.4 mV |
+| Offset sigma, 500 samples at tt (`make mc`, doc/offset) | | 35.7 mV | 34.5 mV, mean −0.79 mV, 498 of 500 inside ±100 mV |
 
-The schematic resolves in 428 ps at tt (`signoff sim signoff/sa_cache_bank.toml decide --corner tt --schematic`, 2026-12-25), so the extracted figure is 1.74 times the schematic's, against the 1.3 that the floorplan aims for. One offset search takes 10.8 s on this extraction at tt (21.7 s for the bench's two searches, ngspice on one core), against 13.6 s on the first layout.
+The schematic resolves in 428 ps at tt (`signoff sim signoff/sa_cache_bank.toml decide --corner tt --schematic`, 2026-12-25), so the extracted figure is 1.56 times the schematic's, against the 1.3 that the floorplan aims for. One offset search takes 9.2 s on this extraction at tt (18.3 s for the bench's deck with its two searches, ngspice on one thread), against 10.8 s with the Metal3 columns and 13.6 s on the first layout.
 
 The build routes in about 10 s, most of it in the generator's grid router, and the search over the generator's segment orders takes about 2.5 s of that.
 
@@ -68,4 +85,4 @@ A diffusion break is two positions at L = 0.13 um with fingers of at least 0.3 u
 
 ## Where it falls short
 
-The latch outputs still carry 9.6 fF each, against 2.5 fF. A windowed extraction of each quad gives about 1.4 to 1.9 fF between ox and oy inside it, where both outputs' gate contacts and Metal2 stubs face each other across the gate channel and each quad's inner columns run 0.51 um from the other output's outer column, and the PMOS quad adds 1.9 fF to VDD. ox runs 32.6 um, against a budget of 15 um, because it reaches from the NMOS quad past the precharge row and the PMOS quad to the inverters. x and y face each other 0.51 um apart across the NMOS quad's break and 0.63 um apart across the input rows', and the screens add about 0.3 fF of VDD to each. Resolution and energy stay well over their rows with the first sizing. These rows stand on signoff/pending with their figures.
+The latch outputs carry 6.7 fF each, against 2.5 fF. With every metal above Metal1 removed, the two quads and the inverter rows still give ox about 3.6 fF (Magic with the kit's extraction rules on the drawn shapes of each of the three regions, a one-off run outside the project's benches on 2026-12-25, with the dummy contacts still on their gates): the drain straps between VDD or VSS straps and dummy gates, the gate lines and contacts of the two outputs 0.35 um apart in each half, and the inverters' gate poly between their rows. The rest is the Metal3 trunk of 7.6 um from the NMOS quad to the inverters, the Metal2 stubs that join the precharge devices at the PMOS rows' ends, the two bars of each quad, which face each other 0.28 um apart over 0.8 um, and the one place on each side of the inverter rows where one output's gate line is reached across the other's. ox and oy therefore cannot reach 4 fF in this floorplan with this sizing, and 2.5 fF needs fewer or narrower fingers on each output, which is the sizing study's to choose. x and y carry 3.8 fF against 2 fF; they face each other across the NMOS quad's break and the input rows' break, and couple 0.66 fF to the tail. Resolution and energy stay well over their rows with the first sizing. These rows stand on signoff/pending with their figures.
