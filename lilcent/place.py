@@ -225,7 +225,6 @@ def stack(rows, placed, rules):
     return levels, snap(cursor + TOP_EDGE)
 
 
-
 def rail_y(lower, upper):
     """Height of the supply bar halfway between two levels."""
     return snap((lower.top + upper.bottom) / 2)

@@ -50,19 +50,26 @@ class Routing:
 
 # drawing helpers
 
+def _gate_poly(routing, pin):
+    """Poly from the gate of every finger of the group to the row's pad level; returns that level and each
+    finger's poly edges."""
+    level = routing.levels[pin.row]
+    y = level.pad()
+    variant = pin.placed.variant
+    end = level.origin_y(variant) + (variant.gate[3] if level.gates == "up" else variant.gate[1])
+    edges = []
+    for finger in pin.fingers:
+        x0, x1 = pin.placed.x(finger) + variant.gate[0], pin.placed.x(finger) + variant.gate[2]
+        routing.canvas.add("GatPoly", x0, end, x1, y, "")
+        edges.append((x0, x1))
+    return y, edges
+
+
 def gate_contact(routing, pin):
     """Poly from every finger of the group to a bridge at the pad level, the contact and its Metal1 pad."""
     canvas, rules = routing.canvas, routing.canvas.rules
-    level = routing.levels[pin.row]
-    y = level.pad()
-    xs = []
-    for finger in pin.fingers:
-        variant = pin.placed.variant
-        x0, x1 = pin.placed.x(finger) + variant.gate[0], pin.placed.x(finger) + variant.gate[2]
-        base = level.origin_y(variant)
-        end = base + (variant.gate[3] if level.gates == "up" else variant.gate[1])
-        canvas.add("GatPoly", x0, end, x1, y, "")
-        xs += [x0, x1]
+    y, edges = _gate_poly(routing, pin)
+    xs = [x for edge in edges for x in edge]
     pad = rules.poly_pad
     if len(pin.fingers) > 1:
         canvas.add("GatPoly", min(xs), y - pad / 2, max(xs), y + pad / 2, "")
@@ -73,11 +80,16 @@ def gate_contact(routing, pin):
     return pin.x, y
 
 
+def _strap(pin, levels):
+    """Bottom and top of the pin's diffusion strap."""
+    variant = pin.placed.variant
+    base = levels[pin.row].origin_y(variant)
+    return base + variant.metal[0], base + variant.metal[1]
+
+
 def strap_to(routing, pin, y):
     """Metal1 from the pin's diffusion strap to height y."""
-    variant = pin.placed.variant
-    base = routing.levels[pin.row].origin_y(variant)
-    low, high = base + variant.metal[0], base + variant.metal[1]
+    low, high = _strap(pin, routing.levels)
     if low <= y <= high:
         return False
     half = routing.canvas.rules.m1_width / 2
@@ -92,9 +104,7 @@ UPRIGHT_LANDING = (0.21, 0.44)
 def _strap_landing(routing, pin, y):
     """Metal1 of full area around a via on a diffusion strap that nothing else joins in Metal1: upright
     and kept inside a tall strap, flat on a short one."""
-    variant = pin.placed.variant
-    base = routing.levels[pin.row].origin_y(variant)
-    low, high = base + variant.metal[0], base + variant.metal[1]
+    low, high = _strap(pin, routing.levels)
     if high - low >= UPRIGHT_LANDING[1]:
         width, height = UPRIGHT_LANDING
         bottom = min(max(low, y - height / 2), high - height)
@@ -316,18 +326,10 @@ def _narrow_contact(routing, pin, x, line):
     """The gate group's poly carried to a contact at x on the pad level, with Metal1 no wider than the
     contact, run over to the Metal1 line at line."""
     canvas, rules = routing.canvas, routing.canvas.rules
-    level = routing.levels[pin.row]
-    y = level.pad()
-    variant = pin.placed.variant
-    for finger in pin.fingers:
-        x0, x1 = pin.placed.x(finger) + variant.gate[0], pin.placed.x(finger) + variant.gate[2]
-        base = level.origin_y(variant)
-        end = base + (variant.gate[3] if level.gates == "up" else variant.gate[1])
-        canvas.add("GatPoly", x0, end, x1, y, "")
+    y, edges = _gate_poly(routing, pin)
     pad, contact = rules.poly_pad, rules.contact
     canvas.add("GatPoly", x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2, "")
-    for finger in pin.fingers:
-        x0, x1 = pin.placed.x(finger) + variant.gate[0], pin.placed.x(finger) + variant.gate[2]
+    for x0, x1 in edges:
         if x1 < x - pad / 2 or x0 > x + pad / 2:
             canvas.add("GatPoly", min(x0, x - pad / 2), y - pad / 2, max(x1, x + pad / 2), y + pad / 2, "")
     canvas.add("Cont", x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2, pin.net)
@@ -338,16 +340,9 @@ def _narrow_contact(routing, pin, x, line):
     return y
 
 
-def _line(routing, net, x, y0, y1):
-    half = routing.canvas.rules.m1_width / 2
-    routing.canvas.add("Metal1", x - half, min(y0, y1), x + half, max(y0, y1), net)
-
-
 def _strap_end(routing, pin, toward):
     """The end of the pin's diffusion strap that faces height toward."""
-    variant = pin.placed.variant
-    base = routing.levels[pin.row].origin_y(variant)
-    low, high = base + variant.metal[0], base + variant.metal[1]
+    low, high = _strap(pin, routing.levels)
     return high if toward > high else low
 
 
@@ -381,8 +376,8 @@ def _quad_lines(routing, first, second, net):
     high = _narrow_contact(routing, gate_high, snap(gate_high.x + sign * CONTACT_SHIFT), outer.x)
     low = _narrow_contact(routing, gate_low, snap(gate_low.x - sign * CONTACT_SHIFT), inner.x)
     half = snap(routing.canvas.rules.contact / 2 + routing.canvas.rules.m1_end)
-    _line(routing, net, outer.x, _strap_end(routing, outer, high), high + half)
-    _line(routing, other, inner.x, low - half, _strap_end(routing, inner, low))
+    routing.canvas.wire("Metal1", outer.x, _strap_end(routing, outer, high), outer.x, high + half, net, ends=False)
+    routing.canvas.wire("Metal1", inner.x, low - half, inner.x, _strap_end(routing, inner, low), other, ends=False)
     return outer.x, inner.x, low, high
 
 

@@ -25,7 +25,6 @@ PHASES = ("pt", "ps", "en")
 # the same share of the 2.5 fF row for ox and oy as of the 2 fF row for x and y
 LENGTH_BUDGET_UM = {"x": 12.0, "y": 12.0, "ox": 15.0, "oy": 15.0}
 NEIGHBOURS = 5
-LENGTH_NETS = {"x": "x", "y": "y", "ox": "ox", "oy": "oy"}
 
 FREQUENCY = 1e9
 BITLINE_DROP = 0.025
@@ -197,7 +196,7 @@ def read_lengths(path):
         raise WiringError(f"{path}: cannot read the routed lengths: {str(error).splitlines()[0]}") from None
     if not isinstance(lengths, dict):
         raise WiringError(f"{path}: the routed lengths are not a mapping of nets")
-    for net in LENGTH_NETS.values():
+    for net in LENGTH_BUDGET_UM:
         layers = lengths.get(net)
         if not isinstance(layers, dict) or not layers:
             raise WiringError(f"{path}: no routed length for {net}")
@@ -210,13 +209,13 @@ def read_lengths(path):
 def length_figures(lengths):
     """Each latch node's routed length per metal and in all, and how far it lies over its budget."""
     figures = {}
-    for name, net in LENGTH_NETS.items():
+    for net, budget in LENGTH_BUDGET_UM.items():
         layers = lengths[net]
         total = sum(layers.values())
         for layer, value in sorted(layers.items()):
-            figures[f"length_{name}_{layer.lower()}_um"] = value
-        figures[f"length_{name}_um"] = total
-        figures[f"length_{name}_over_um"] = max(0.0, total - LENGTH_BUDGET_UM[name])
+            figures[f"length_{net}_{layer.lower()}_um"] = value
+        figures[f"length_{net}_um"] = total
+        figures[f"length_{net}_over_um"] = max(0.0, total - budget)
     return figures
 
 
@@ -224,14 +223,14 @@ def report(extracted, lengths):
     """Lines for the log: each latch node's length per metal against its budget and its largest
     neighbours, and each bitline's coupling to the phase nets and EN."""
     lines = []
-    for name, net in LENGTH_NETS.items():
+    for net, budget in LENGTH_BUDGET_UM.items():
         layers = lengths[net]
         total = sum(layers.values())
         per_layer = ", ".join(f"{layer} {value:.2f}" for layer, value in sorted(layers.items()))
-        verdict = "over" if total > LENGTH_BUDGET_UM[name] else "within"
+        verdict = "over" if total > budget else "within"
         near = ", ".join(f"{other} {value * 1e15:.3f}" for other, value in neighbours(extracted, net))
-        lines.append(f"# {net}: {total:.2f} um routed ({per_layer}), {verdict} its budget of "
-                     f"{LENGTH_BUDGET_UM[name]:g} um; largest neighbours in fF: {near}")
+        lines.append(f"# {net}: {total:.2f} um routed ({per_layer}), {verdict} its budget of {budget:g} um; "
+                     f"largest neighbours in fF: {near}")
     for bitline in BITLINES:
         near = ", ".join(f"{phase} {coupling(extracted, bitline, phase) * 1e15:.3f}" for phase in PHASES)
         lines.append(f"# {bitline}: coupling in fF to {near}")

@@ -21,47 +21,40 @@ def _added(canvas, before):
 
 # gaps between shapes of one net
 
+def _pads(rules, *shapes):
+    """A canvas of Metal2 pads, each (x0, y0, x1, y1, net), with its gaps closed."""
+    canvas = Canvas(rules)
+    for *box, net in shapes:
+        canvas.add("Metal2", *box, net)
+    canvas.close_gaps()
+    return canvas
+
+
 def test_a_notch_under_the_spacing_is_bridged(rules):
     """Two Metal2 pads of x 0.15 um apart, under the 0.21 um spacing, get the bridge between them."""
-    canvas = Canvas(rules)
-    canvas.add("Metal2", 0.0, 0.0, 0.2, 0.3, "x")
-    canvas.add("Metal2", 0.0, 0.45, 0.2, 0.75, "x")
-    canvas.close_gaps()
+    canvas = _pads(rules, (0.0, 0.0, 0.2, 0.3, "x"), (0.0, 0.45, 0.2, 0.75, "x"))
     assert _added(canvas, 2) == [(0.0, 0.3, 0.2, 0.45)]
 
 
 def test_a_gap_at_the_spacing_is_left(rules):
-    canvas = Canvas(rules)
-    canvas.add("Metal2", 0.0, 0.0, 0.2, 0.3, "x")
-    canvas.add("Metal2", 0.0, 0.51, 0.2, 0.81, "x")
-    canvas.close_gaps()
+    canvas = _pads(rules, (0.0, 0.0, 0.2, 0.3, "x"), (0.0, 0.51, 0.2, 0.81, "x"))
     assert len(canvas.shapes) == 2
 
 
 def test_shapes_of_two_nets_are_not_bridged(rules):
-    canvas = Canvas(rules)
-    canvas.add("Metal2", 0.0, 0.0, 0.2, 0.3, "x")
-    canvas.add("Metal2", 0.0, 0.45, 0.2, 0.75, "y")
-    canvas.close_gaps()
+    canvas = _pads(rules, (0.0, 0.0, 0.2, 0.3, "x"), (0.0, 0.45, 0.2, 0.75, "y"))
     assert len(canvas.shapes) == 2
 
 
 def test_a_narrow_shared_side_is_bridged_as_wide_as_one_shape(rules):
     """Pads that share only 0.15 um of their sides get a bridge as wide as the narrower pad."""
-    canvas = Canvas(rules)
-    canvas.add("Metal2", 0.0, 0.0, 0.2, 0.3, "x")
-    canvas.add("Metal2", 0.05, 0.45, 0.35, 0.75, "x")
-    canvas.close_gaps()
+    canvas = _pads(rules, (0.0, 0.0, 0.2, 0.3, "x"), (0.05, 0.45, 0.35, 0.75, "x"))
     assert _added(canvas, 2) == [(0.0, 0.3, 0.2, 0.45)]
 
 
 def test_a_bridge_that_comes_near_another_net_fails(rules):
-    canvas = Canvas(rules)
-    canvas.add("Metal2", 0.0, 0.0, 0.2, 0.3, "x")
-    canvas.add("Metal2", 0.0, 0.45, 0.2, 0.75, "x")
-    canvas.add("Metal2", 0.3, 0.3, 0.5, 0.45, "y")
     with pytest.raises(CanvasError, match="every Metal2 bridge at .* comes within 0.21 um of another net"):
-        canvas.close_gaps()
+        _pads(rules, (0.0, 0.0, 0.2, 0.3, "x"), (0.0, 0.45, 0.2, 0.75, "x"), (0.3, 0.3, 0.5, 0.45, "y"))
 
 
 # screens between Metal4 groups

@@ -56,7 +56,7 @@ def swapped(text):
 
 def test_rows_cover_every_figure():
     assert set(WIRING_ROWS) == ({f"wiring_{net}_ff" for net in wiring.WIRED} | {"hold_coupling_diff_ff"}
-                                | {f"length_{net}_over_um" for net in wiring.LENGTH_NETS})
+                                | {f"length_{net}_over_um" for net in wiring.LENGTH_BUDGET_UM})
     assert set(NODE_ROWS) == {"node_x_y_diff_pct", "node_ox_oy_diff_pct"}
     assert WIRING_ROWS["wiring_ox_ff"] == 2.5 and WIRING_ROWS["wiring_x_ff"] == 2
     assert WIRING_ROWS["hold_coupling_diff_ff"] == 0.02
