@@ -85,4 +85,4 @@ A diffusion break is two positions at L = 0.13 um with fingers of at least 0.3 u
 
 ## Where it falls short
 
-The latch outputs carry 6.7 fF each, against 2.5 fF. With every metal above Metal1 removed, the two quads and the inverter rows still give ox about 3.6 fF (Magic with the kit's extraction rules on the drawn shapes of each of the three regions, a one-off run outside the project's benches on 2026-12-25, with the dummy contacts still on their gates): the drain straps between VDD or VSS straps and dummy gates, the gate lines and contacts of the two outputs 0.35 um apart in each half, and the inverters' gate poly between their rows. The rest is the Metal3 trunk of 7.6 um from the NMOS quad to the inverters, the Metal2 stubs that join the precharge devices at the PMOS rows' ends, the two bars of each quad, which face each other 0.28 um apart over 0.8 um, and the one place on each side of the inverter rows where one output's gate line is reached across the other's. ox and oy therefore cannot reach 4 fF in this floorplan with this sizing, and 2.5 fF needs fewer or narrower fingers on each output, which is the sizing study's to choose. x and y carry 3.8 fF against 2 fF; they face each other across the NMOS quad's break and the input rows' break, and couple 0.66 fF to the tail. Resolution and energy stay well over their rows with the first sizing. These rows stand on signoff/pending with their figures.
+The latch outputs carry 6.7 fF each, against 2.5 fF. With every shape above Metal1 removed, the block still gives ox 4.08 fF, of which 1.38 fF to oy, 1.34 fF to VDD and 0.70 fF to VSS (Magic with the kit's extraction rules on the drawn shapes of the whole block, a one-off run outside the project's benches on 2026-12-26). It comes from the drain straps between VDD or VSS straps and dummy gates, the gate lines and contacts of the two outputs 0.35 um apart in each half, and the inverters' gate poly between their rows. The same run with every shape kept gives 6.69 fF, as signoff does, and cut into bands it puts 1.85 fF in the NMOS quad, 0.21 fF in the precharge row, 2.55 fF in the PMOS quad and 1.84 fF in the inverter rows. The rest is the Metal3 trunk of 7.6 um from the NMOS quad to the inverters, the Metal2 stubs that join the precharge devices at the PMOS rows' ends, the two bars of each quad, which face each other 0.28 um apart over 0.8 um, and the one place on each side of the inverter rows where one output's gate line is reached across the other's. ox and oy therefore cannot reach 4 fF in this floorplan with this sizing, and 2.5 fF needs fewer or narrower fingers on each output, which is the sizing study's to choose. x and y carry 3.8 fF against 2 fF; they face each other across the NMOS quad's break and the input rows' break, and couple 0.66 fF to the tail. Resolution and energy stay well over their rows with the first sizing. These rows stand on signoff/pending with their figures.
