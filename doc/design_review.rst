@@ -24,7 +24,7 @@ Findings of the first review
      - A gradient check on the input fingers alone misses a latch NMOS pair placed k pitches apart, which moves the offset about 2k mV at 1 mV per pitch.
      - high
      - Every matched pair placed with coinciding centroids in x and y; one gate source per finger of every matched device; gradients along x and y.
-     - tests/test_layout.py::test_critical_pairs_share_centroids checks that the drawn centroids of the input pair, both latch pairs and the inverters' PMOS pair coincide in x and y; the other pairs are bounded by finding F4's test. The gradient bench and the planted latch fault are a later step (sa_cache_bank:spec:gradient_shift, lilcent:faults:latch_pitch).
+     - The gradient benches (lilcent/gradient.py, benches gradient and gradient_y) put a source on every finger of the 18 matched devices and measure 0.0183 mV along x and −0.0214 mV along y at tt against ±0.1 mV (doc/offset/gradient.md). The invariants bench's centroid_offset row reads the drawn centroids of the input pair, both latch pairs and the inverters' PMOS pair from facts.json (0 nm), and tests/test_layout.py::test_critical_pairs_share_centroids checks the plan. tests/test_gradient.py::test_side_by_side_input_pair_against_hand compares the bench with a hand figure (−3.973 against −3.98 mV). The planted latch fault is not built, because the router draws the quads only in their mirrored form (lilcent:faults:latch_pitch).
    * - O3
      - The Verilog model needed the signed-off delay before sign-off, and a netlist step that wrote into cells/ let the rebuilt check compare a file with itself.
      - high
@@ -39,7 +39,7 @@ Findings of the first review
      - The finger map could not be matched to signoff's netlist, because internal nets were unlabelled and were given generated names.
      - medium
      - hbl, hblb, x, y, tail, ox and oy are labelled on metal with their schematic names; devices are matched on nets and finger count.
-     - tests/test_layout.py::test_ports_and_inner_nets_labelled. The facts step and the renamed-net test are a later step (lilcent:invariants).
+     - pt and ps are labelled too. tests/test_layout.py::test_ports_and_inner_nets_labelled checks the labels, tests/test_facts.py::test_block_covers_every_matched_device checks that the facts step finds every matched device on its nets, tests/test_gradient.py::test_renamed_net_leaves_a_device_uncovered and tests/test_invariants.py::test_renamed_gate_net check that a renamed net fails the benches, and the invariants bench compares each device's finger count in facts.json with signoff's extracted netlist.
    * - L1
      - An offset search that decides by a threshold crossing errs on a balanced design (both outputs at 0.65 V 980 ps after EN) and clamps silently beyond its window.
      - high
@@ -54,12 +54,12 @@ Findings of the first review
      - Planted faults might pass: a pattern check that refuses AAAABBBB crashes instead of catching, a centroid flag in the spec can be switched off, and a stale finger map survives in the fault copy.
      - high
      - Faults planted in the placement code after the pattern check; the centroid rule in the signoff configuration; facts.json with the GDS digest; each fault build reruns devices, place and facts.
-     - Later step: signoff's faults check with every entry (lilcent:faults:* rows).
+     - signoff's faults check runs four entries (half_width_finger, no_dummies, no_ring, q_short), each a patch in tests/cases whose build reruns devices, place and facts, and tests/test_faults.py checks that each patch applies and says what it is and that no planted bug is in the product. The centroid rule lives in signoff/sa_cache_bank.toml, and facts.json carries the GDS digest, which lilcent.facts.load compares (tests/test_facts.py::test_load_refuses_another_layout). The two reorder entries and the latch entry are not built (lilcent:faults:* rows, doc/offset/gradient.md).
    * - L4
      - The offset model's origin and sign were open, so AAAABBBB with a dummy gave 36c instead of 28c and a mirrored strip gave −4 pitches.
      - medium
      - Positions counted from the first active finger in pattern order, integral; offsets B − A; the vertex stated.
-     - The first active finger of each half is position 0 and its dummy takes a negative position (tests/test_netlist.py::test_input_halves_have_their_dummies_at_the_outer_end, tests/test_layout.py::test_input_fingers_on_whole_pitches). The exact pattern mathematics is a later step (lilcent:invariants).
+     - lilcent/pattern.py computes positions, centroids and second moments as fractions, counted from the first active finger in pattern order, with the quadratic's vertex there. tests/test_pattern.py gives 4, 1 and 0 pitches and 28c, 7c and −2c for AAAABBBB, ABABABAB and ABBAABBA with 0, 1 and 2 dummies per end and mirrored, and 0 in x and y for AB/BA. In the layout, the first active finger of each half is position 0 and its dummy takes a negative position (tests/test_netlist.py::test_input_halves_have_their_dummies_at_the_outer_end, tests/test_layout.py::test_input_fingers_on_whole_pitches).
    * - L5
      - KLayout runs the system Python, so a psutil in the project's environment is not seen, and KLayout goes on when a PCell draws a broken finger.
      - medium

@@ -6,7 +6,7 @@ from .spec import SpecError
 from .strips import check_dummies
 
 PORTS = ("VDD", "VSS", "EN", "BL", "BLB", "Q", "QB")
-LABELLED = ("hbl", "hblb", "x", "y", "tail", "ox", "oy")
+LABELLED = ("hbl", "hblb", "x", "y", "tail", "ox", "oy", "pt", "ps")
 QUAD = Pattern.parse("AB/BA", 1)
 # the floorplan's own forms: every pair but the input pair is a mirrored quad of two fingers a device, but
 # the inverters' PMOS pair, a row of ABB and its image AAB

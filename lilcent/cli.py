@@ -4,12 +4,12 @@ import sys
 from pathlib import Path
 
 from . import circuit as circuit_module
-from . import devices, environment, layout, netlist, review, spec, stage, strips, tech
+from . import devices, environment, facts, layout, netlist, review, spec, stage, strips, tech
 
-STEPS = ("netlist", "devices", "place", "review")
-PROGRAMS = {"devices": "klayout", "review": "ngspice"}
+STEPS = ("netlist", "devices", "place", "facts", "review")
+PROGRAMS = {"devices": "klayout", "facts": "klayout", "review": "ngspice"}
 ERRORS = (spec.SpecError, environment.SetupError, stage.FolderError, tech.TechError, devices.DevicesError,
-          layout.LayoutError, review.ReviewError, strips.StripError)
+          layout.LayoutError, review.ReviewError, strips.StripError, facts.FactsError)
 
 
 def outputs(cell, step):
@@ -20,6 +20,8 @@ def outputs(cell, step):
         return [Path(cell) / "devices.gds"]
     if step == "place":
         return [Path("gds") / f"{cell}.gds", Path("gds") / f"{cell}.lengths.yaml"]
+    if step == "facts":
+        return [Path(cell) / "facts.json"]
     return [Path("review") / name for name in (".spiceinit", *(f"kit_{c}.inc" for c in review.CORNERS))]
 
 
@@ -34,7 +36,7 @@ def prepare(spec_path, steps):
     built = circuit_module.build(use)
     kit_root = environment.kit_root(use.kit)
     programs = {step: environment.program(PROGRAMS[step], step) for step in steps if step in PROGRAMS}
-    kit = tech.load(kit_root) if "place" in steps else None
+    kit = tech.load(kit_root) if "place" in steps or "facts" in steps else None
     return use, built, kit_root, kit, programs
 
 
@@ -61,6 +63,10 @@ def build(spec_path, build_dir, steps=STEPS):
             (scratch / targets["place"][1]).write_text(layout.lengths_text(placed.wiring))
             x0, y0, x1, y1 = placed.bbox
             print(f"place: {cell} {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.1f} um2")
+        if "facts" in steps:
+            gds = scratch / targets["place"][0] if "place" in steps else build_dir / outputs(cell, "place")[0]
+            found = facts.write(gds, built, kit, programs["facts"], scratch / targets["facts"][0])
+            print(f"facts: {len(found['fingers'])} fingers, pitch {found['pitch_nm']} nm")
         if "review" in steps:
             review.write(scratch / "review", kit_root, programs["review"])
     return {step: [build_dir / path for path in paths] for step, paths in targets.items()}

@@ -123,8 +123,9 @@ def build(routing):
     routing.pins_at["EN"] = ("Metal2.text", en_x, snap(routing.height - PIN_HEIGHT / 2))
     trunks(routing, leaving)
     half = routing.half_width
-    routing.pins_at["VSS"] = ("Metal1.text", snap(-half + 1.0), snap(routing.level("hold").top + place.BAR_GAP
-                                                                        + supplies.TAP / 2))
+    # on the full-width rail under the generator, not the ring, so that the pin does not hang on the ring
+    routing.pins_at["VSS"] = ("Metal1.text", snap(-half + 1.0), snap(place.rail_y(routing.level("inverter_n"),
+                                                                                  routing.level("generator_nmos"))))
     routing.pins_at["VDD"] = ("Metal1.text", snap(-half + 1.0), snap(routing.height - place.TOP_EDGE + 0.48
                                                                         + supplies.TAP / 2))
     supplies.screens(routing, routing.strap_centre("inverter_n"))

@@ -2,12 +2,13 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
+
+from . import spice
 
 CELL = "sa_cache_bank"
 WIRED = ("x", "y", "hbl", "hblb", "q", "qb", "en", "ox", "oy")
@@ -293,16 +294,7 @@ def simulated(output, node):
 def node_capacitance(extracted, header, folder, node, cell=CELL):
     deck = Path(folder).resolve() / f"nodecap_{node}.sp"
     deck.write_text(node_deck(extracted, Path(header).resolve(), node, cell))
-    try:
-        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise WiringError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise WiringError(f"ngspice did not finish {deck.name} within {TIMEOUT} s") from None
-    output = run.stdout + run.stderr
-    deck.with_suffix(".log").write_text(output)
-    if run.returncode != 0:
-        raise WiringError(f"ngspice exited with {run.returncode} on {deck}; see {deck.with_suffix('.log')}")
+    output = spice.run(deck, folder, WiringError, TIMEOUT)
     return simulated(output, node)
 
 

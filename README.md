@@ -8,7 +8,7 @@ Two commands do all of the set-up on a fresh Debian machine and then run the wor
 
 | Command | What it does |
 |---|---|
-| `make build` | the main job: installs Debian's python3-psutil if it is missing, makes a virtual environment in .venv with the Python packages, and runs `lilcent build specs/cache_bank.yaml`, which writes the netlist, the device cells, the layout and the kit includes under build/ |
+| `make build` | the main job: installs Debian's python3-psutil if it is missing, makes a virtual environment in .venv with the Python packages, and runs `lilcent build specs/cache_bank.yaml`, which writes the netlist, the device cells, the layout, the layout's facts (build/sa_cache_bank/facts.json, every finger's position and nets as KLayout extracts them from the GDS) and the kit includes under build/ |
 | `make test` | the same set-up and build, then the pytest suite, then `signoff run signoff/sa_cache_bank.toml` |
 
 The last line that `make test` prints is the verdict of `signoff run`. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands as a row on the open-items list, signoff/pending, with its reason and its best figure so far, so the block is not signed off yet. `SIGNOFF FAIL` means that a check failed that the list does not hold. signoff writes every row with its figure, its limit and the corner that set it to build/signoff/sa_cache_bank/spec/table.md, and the full report to build/signoff/sa_cache_bank/report.json. signoff/met lists every row that a run of main has met. A met row fails the run when it is missed and never returns to signoff/pending, and tests/test_rows.py fails when a pending row, wildcards included, covers one. `.ci/run` prints both lists after the verdict.
@@ -17,11 +17,13 @@ To look at the layout in KLayout with the kit's technology and layer colours:
 
     klayout -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/gds/sa_cache_bank.gds
 
+`.venv/bin/python -m lilcent.stress` writes doc/offset/stress.md, which says from the kit's model cards whether length-of-diffusion effects are modelled (on this kit they are not). `.venv/bin/python scripts/gradient_study.py` runs the three placements of the lesson "What layout does about it" on the input pair of the schematic and writes doc/offset/gradient_study.md (31 ngspice runs, three at a time, in about 3.5 minutes).
+
 Other targets: `make cells` copies the netlist just built into cells/, which signoff compares with a fresh build. `make review DECK=NAME` runs the ngspice deck doc/review/NAME.sp. `make png` draws doc/layout/sa_cache_bank.png with KLayout. `make mc` runs the offset bench on 500 mismatch samples at tt (`signoff sim signoff/sa_cache_bank.toml offset --corner tt --samples 500`, 28 minutes on 8 cores for the second floorplan form, 2026-12-25), installs matplotlib into .venv, and writes the histogram and the sigma with its 95 % interval to doc/offset/.
 
 ## Benches
 
-The sign-off benches are ngspice decks in benches/: offset.sp (the offset search, for the offset sigma, systematic offset and history rows) and decide.sp (resolution, energy per decision and kickback, at every corner and both polarities). signoff runs them on the extracted netlist, and `python -m lilcent.figures` derives the figures that pick between printed values. doc/benches/benches.md describes them and gives the first layout's figures. While designing, `signoff sim signoff/sa_cache_bank.toml decide --corner tt` runs one bench at one corner (`--schematic` for the schematic, `--samples 0` for no mismatch).
+The sign-off benches are ngspice decks in benches/: offset.sp (the offset search, for the offset sigma, systematic offset and history rows) and decide.sp (resolution, energy per decision and kickback, at every corner and both polarities). signoff runs them on the extracted netlist, and `python -m lilcent.figures` derives the figures that pick between printed values. doc/benches/benches.md describes them and gives the first layout's figures. The command benches are Python modules: `lilcent.gradient` (the offset shift under a gradient of 1 mV a pitch along x and along y, with a gate source on every finger of every matched device), `lilcent.invariants` (equal fingers, W and L in every matched pair, coinciding centroids, dummies at the row ends and the guard ring, read from facts.json), and `lilcent.wiring` (wiring and node capacitance, benches wiring and nodecap). doc/offset/gradient.md describes the first two and the planted faults that signoff's faults check applies from tests/cases. While designing, `signoff sim signoff/sa_cache_bank.toml decide --corner tt` runs one bench at one corner (`--schematic` for the schematic, `--samples 0` for no mismatch).
 
 ## Tools and the kit
 
@@ -63,5 +65,5 @@ Generated files name their generator and their sources by file name and SHA-256 
 | benches/ | the sign-off testbenches and the decide bench's circuit, which the review checks include |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the open-items list (pending) and the met rows (met) |
 | tests/ | the pytest suite, with the inputs it writes in tests/cases |
-| scripts/ | the layout picture, the Monte Carlo histogram, the pair sensitivities and the break strips of doc/layout/floorplan.md |
-| doc/ | the amplifier's description, the benches and their checks (doc/benches), the Monte Carlo record (doc/offset), the review decks (doc/review), the layout notes and the pair sensitivities (doc/layout) and the design review table |
+| scripts/ | the layout picture, the Monte Carlo histogram, the pair sensitivities, the gradient study and the break strips of doc/layout/floorplan.md |
+| doc/ | the amplifier's description, the benches and their checks (doc/benches), the Monte Carlo record, the gradient benches, the layout invariants, the stress report and the gradient study (doc/offset), the review decks (doc/review), the layout notes and the pair sensitivities (doc/layout) and the design review table |
