@@ -31,7 +31,9 @@ def generate(wanted, output, kit_root, klayout, timeout=300):
         listing = Path(work) / "variants.json"
         listing.write_text(json.dumps(wanted))
         partial = Path(work) / output.name
-        env = dict(os.environ, KLAYOUT_PATH=str(Path(kit_root) / "libs.tech" / "klayout"))
+        # the kit's PCell library writes its preprocessed modules under a fixed name in the temporary folder,
+        # so two builds at once would delete each other's; each run gets a folder of its own
+        env = dict(os.environ, KLAYOUT_PATH=str(Path(kit_root) / "libs.tech" / "klayout"), TMPDIR=work)
         env.pop("KLAYOUT_HOME", None)
         try:
             run = subprocess.run([klayout, "-zz", "-rd", f"variants={listing}", "-rd", f"output={partial}",

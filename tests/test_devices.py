@@ -1,3 +1,5 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import gdstk
 import pytest
 
@@ -31,3 +33,11 @@ def test_finger_without_contacts_fails(tmp_path):
     with pytest.raises(devices.DevicesError, match="no Cont shapes"):
         devices.generate([variant(0.255)], output, KIT, KLAYOUT)
     assert not output.exists()
+
+
+def test_builds_at_once_keep_apart(tmp_path):
+    """Four device steps at once, as signoff's fault builds run; each must register the library."""
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        done = list(pool.map(lambda index: devices.generate([variant(0.5)], tmp_path / f"{index}" / "devices.gds",
+                                                            KIT, KLAYOUT), range(4)))
+    assert all(path.is_file() for path in done)
