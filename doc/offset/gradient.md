@@ -47,7 +47,7 @@ A row's ends are its outermost fingers. The break at the axis of each half-and-i
 
 ## Planted faults
 
-Each fault is a patch in tests/cases, whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, runs the build (devices, place and facts again) and expects the named item to fail. The run of 2026-12-26 caught the three entries that it had, each within seconds, and the half-width entry was run by hand in a copy the same day.
+Each fault is a patch in tests/cases, whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, runs the build (devices, place and facts again) and expects the named item to fail. `.ci/run` on a clean clone (2026-12-26) caught all four entries in 37 s, the builds running at once. The figures in the last column come from runs of the same patches in copies of the project on that day (`signoff sim` of the offset and invariants benches, and `signoff run --only lvs`).
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
