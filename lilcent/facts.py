@@ -132,4 +132,34 @@ def load(path, gds):
             raise FactsError(f"{path}: finger {index} has no device")
         if not (finger["device"] is None or isinstance(finger["device"], str)):
             raise FactsError(f"{path}: finger {index} names its device as {finger['device']!r}")
+    return _shaped(facts, path)
+
+
+def _point(value):
+    return isinstance(value, list) and len(value) == 2 and all(isinstance(number, int) for number in value)
+
+
+def _shaped(facts, path):
+    """Refuse pairs, strips, fingers or rings that are not in the form the benches read."""
+    strips, rings = facts["strips"], facts["rings"]
+    if not facts["pairs"]:
+        raise FactsError(f"{path}: no matched pairs")
+    if not all(isinstance(strip, list) and len(strip) == 4 and all(isinstance(number, int) for number in strip)
+               for strip in strips):
+        raise FactsError(f"{path}: the strips are not boxes in nm")
+    for index, finger in enumerate(facts["fingers"]):
+        if finger["type"] not in OFF:
+            raise FactsError(f"{path}: finger {index} is of type {finger['type']}")
+        if not 0 <= finger["strip"] < len(strips):
+            raise FactsError(f"{path}: finger {index} lies on strip {finger['strip']}, which is not listed")
+        left, bottom, right, top = strips[finger["strip"]]
+        if not (left <= finger["x_nm"] <= right and bottom <= finger["y_nm"] <= top):
+            raise FactsError(f"{path}: finger {index} at ({finger['x_nm']}, {finger['y_nm']}) nm lies off "
+                             f"its strip {finger['strip']}")
+    for index, ring in enumerate(rings):
+        if (not isinstance(ring, dict) or not isinstance(ring.get("type"), str)
+                or not isinstance(ring.get("net"), (str, type(None))) or not isinstance(ring.get("holes"), list)
+                or not all(isinstance(hole, list) and len(hole) >= 3 and all(_point(corner) for corner in hole)
+                           for hole in ring["holes"])):
+            raise FactsError(f"{path}: ring {index} has no type, net and holes")
     return facts

@@ -7,17 +7,14 @@ from pathlib import Path
 
 from . import facts as facts_module
 from . import spice
-from .wiring import CELL, WiringError, net_name, read_netlist
+from .wiring import CELL, WiringError, mos_instances, read_netlist, terminals
 
-MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 # a threshold raised in magnitude takes the gate of an nmos down and that of a pmos up
 SENSE = {"nmos": -1, "pmos": 1}
 SCALE_PARAM = "gradient_scale"
 FIGURES = ("offset_after_q_mv", "offset_after_qb_mv")
 PRINTED = re.compile(r"^\s*(offset_after_qb?_mv)\s*=\s*(\S+)\s*$", re.MULTILINE)
 BENCH_ERROR = re.compile(r"^error: .*$", re.MULTILINE)
-NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                           r"could not find|unknown (model|subckt)", re.IGNORECASE | re.MULTILINE)
 TIMEOUT = 900
 # the offset bench stops at a 24 uV grid, a quarter of the shift's limit, so the search runs three bits longer
 # here and the two searches differ by at most 3 uV of grid
@@ -30,21 +27,6 @@ class GradientError(Exception):
     pass
 
 
-def devices(body):
-    """Each MOS instance of the extracted subcircuit as (index, type, drain, gate, source)."""
-    found = []
-    for index, text in enumerate(body):
-        words = text.split()
-        if words[0][0].lower() != "x":
-            continue
-        positional = [word for word in words[1:] if "=" not in word]
-        if len(positional) != 5 or positional[-1].lower() not in MODELS:
-            continue
-        drain, gate, source = (net_name(node) for node in positional[:3])
-        found.append((index, MODELS[positional[-1].lower()], drain, gate, source))
-    return found
-
-
 def positions(facts, axis):
     """The positions of every finger of every matched device, in pitches along axis."""
     matched = {}
@@ -53,9 +35,7 @@ def positions(facts, axis):
             own = [finger for finger in facts["fingers"] if finger["device"] == name]
             if not own:
                 raise GradientError(f"facts.json holds no finger of {name} of the {pair['name']} pair")
-            nets = {(finger["type"], finger["gate"].lower(), tuple(sorted((finger["source"].lower(),
-                                                                             finger["drain"].lower()))))
-                    for finger in own}
+            nets = {terminals(finger["type"], finger["gate"], finger["source"], finger["drain"]) for finger in own}
             if len(nets) != 1:
                 raise GradientError(f"the fingers of {name} in facts.json lie on different nets: {sorted(nets)}")
             matched[name] = (nets.pop(), [finger[axis] for finger in own])
@@ -65,16 +45,16 @@ def positions(facts, axis):
 def insert_sources(body, facts, axis):
     """The subcircuit body with one gate source per finger of every matched device, worth
     {gradient_scale} times the finger's position."""
-    instances = devices(body)
+    instances = mos_instances(body)
     lines = list(body)
     added = []
-    for name, ((kind, gate, terminals), places) in positions(facts, axis).items():
-        found = [entry for entry in instances
-                 if entry[1] == kind and entry[3] == gate and tuple(sorted((entry[2], entry[4]))) == terminals]
+    for name, (key, places) in positions(facts, axis).items():
+        found = [index for index, found_key, _ in instances if found_key == key]
+        kind, gate, diffusions = key
         if len(found) != len(places):
             raise GradientError(f"{name} has {len(places)} fingers in facts.json and {len(found)} devices on its "
-                                f"nets ({kind}, gate {gate}, diffusions {' '.join(terminals)}) in the netlist")
-        for (index, _, _, _, _), place in zip(found, places):
+                                f"nets ({kind}, gate {gate}, diffusions {' '.join(diffusions)}) in the netlist")
+        for index, place in zip(found, places):
             words = lines[index].split()
             node = f"gradient_{name.lower()}_{len(added)}"
             words[2] = node
@@ -103,24 +83,12 @@ def deck(header, body, bench_text, scale, cell=CELL, ports="VDD VSS EN BL BLB Q 
 
 def offsets(output, label):
     """The two offsets of one run, in mV; an error of the search or of ngspice fails."""
-    problem = BENCH_ERROR.search(output) or NGSPICE_ERROR.search(output)
+    problem = BENCH_ERROR.search(output) or spice.ERROR.search(output)
     if problem:
         start = output.rfind("\n", 0, problem.start()) + 1
         end = output.find("\n", problem.end())
         raise GradientError(f"{label}: {output[start:end if end >= 0 else None].strip()}")
-    found = {}
-    for name, word in PRINTED.findall(output):
-        found.setdefault(name, []).append(word)
-    values = {}
-    for name in FIGURES:
-        words = found.get(name, [])
-        if len(words) != 1:
-            raise GradientError(f"{label}: ngspice printed {name} {len(words)} times, not once")
-        try:
-            values[name] = float(words[0])
-        except ValueError:
-            raise GradientError(f"{label}: ngspice printed {name} = {words[0]}") from None
-    return values
+    return spice.printed(output, PRINTED, FIGURES, label, GradientError)
 
 
 def shift(plain, tilted):

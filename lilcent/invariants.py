@@ -5,9 +5,8 @@ from collections import Counter
 from fractions import Fraction
 
 from lilcent.facts import OFF, FactsError, load
-from lilcent.wiring import CELL, WiringError, net_name, read_netlist
+from lilcent.wiring import CELL, WiringError, mos_instances, net_name, read_netlist, terminals
 
-MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 RING_TYPE = "ptap"
 RING_NET = "vss"
 LISTS = ("centroid", "dummies", "ring")
@@ -15,55 +14,6 @@ LISTS = ("centroid", "dummies", "ring")
 
 class InvariantError(Exception):
     pass
-
-
-# facts
-
-def point(value):
-    return isinstance(value, list) and len(value) == 2 and all(isinstance(number, int) for number in value)
-
-
-def checked(facts, path):
-    """Refuse facts whose pairs, strips, fingers or rings are not in the form read here."""
-    pairs, strips, rings = facts["pairs"], facts["strips"], facts["rings"]
-    if not isinstance(pairs, list) or not pairs:
-        raise InvariantError(f"{path}: no matched pairs")
-    for index, pair in enumerate(pairs):
-        if not isinstance(pair, dict) or not all(isinstance(pair.get(key), str) for key in ("name", "a", "b")):
-            raise InvariantError(f"{path}: pair {index} has no name, a and b")
-    if not isinstance(strips, list) or not all(isinstance(strip, list) and len(strip) == 4
-                                               and all(isinstance(number, int) for number in strip)
-                                               for strip in strips):
-        raise InvariantError(f"{path}: the strips are not boxes in nm")
-    for index, finger in enumerate(facts["fingers"]):
-        if "device" not in finger or not isinstance(finger["device"], (str, type(None))):
-            raise InvariantError(f"{path}: finger {index} has no device name or null")
-        if finger["type"] not in OFF:
-            raise InvariantError(f"{path}: finger {index} is of type {finger['type']}")
-        if not 0 <= finger["strip"] < len(strips):
-            raise InvariantError(f"{path}: finger {index} lies on strip {finger['strip']}, which is not listed")
-        left, bottom, right, top = strips[finger["strip"]]
-        if not (left <= finger["x_nm"] <= right and bottom <= finger["y_nm"] <= top):
-            raise InvariantError(f"{path}: finger {index} at ({finger['x_nm']}, {finger['y_nm']}) nm lies off "
-                                 f"its strip {finger['strip']}")
-    if not isinstance(rings, list):
-        raise InvariantError(f"{path}: the rings are not a list")
-    for index, ring in enumerate(rings):
-        if (not isinstance(ring, dict) or not isinstance(ring.get("type"), str)
-                or not isinstance(ring.get("net"), (str, type(None))) or not isinstance(ring.get("holes"), list)
-                or not all(isinstance(hole, list) and len(hole) >= 3 and all(point(corner) for corner in hole)
-                           for hole in ring["holes"])):
-            raise InvariantError(f"{path}: ring {index} has no type, net and holes")
-    return facts
-
-
-def read_facts(path, gds):
-    # load() raises these bare for a file of invalid UTF-8 or for fingers that are not a list, so they are caught here
-    try:
-        facts = load(path, gds)
-    except (TypeError, UnicodeDecodeError) as error:
-        raise InvariantError(f"{path}: garbled ({type(error).__name__}: {error})") from None
-    return checked(facts, path)
 
 
 def pair_named(facts, name):
@@ -84,31 +34,13 @@ def devices_of(facts, pair):
     return fingers_of(facts, pair["a"], pair), fingers_of(facts, pair["b"], pair)
 
 
-def terminals(kind, gate, source, drain):
-    return kind, net_name(gate), tuple(sorted((net_name(source), net_name(drain))))
-
-
 # netlist
 
 def counted(extracted):
     """The number of sg13_lv devices in the netlist on each set of terminals."""
     counts = Counter()
-    for text in extracted.body:
-        words = text.split()
-        if words[0][0].lower() != "x":
-            continue
-        positional = [word for word in words[1:] if "=" not in word]
-        kind = MODELS.get(positional[-1].lower()) if positional else None
-        if kind is None:
-            continue
-        if len(positional) != 5:
-            raise InvariantError(f"cannot read the device line '{text[:80]}'")
-        drain, gate, source = positional[:3]
-        parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-        multiple = parameters.get("m", parameters.get("M", "1"))
-        if not multiple.isdigit() or int(multiple) < 1:
-            raise InvariantError(f"cannot read the multiplier in '{text[:80]}'")
-        counts[terminals(kind, gate, source, drain)] += int(multiple)
+    for _, key, multiple in mos_instances(extracted.body):
+        counts[key] += multiple
     if not counts:
         raise InvariantError("the netlist holds no sg13_lv_nmos or sg13_lv_pmos device")
     return counts
@@ -307,7 +239,7 @@ def main(argv=None):
     try:
         if not options.netlist:
             raise InvariantError("no netlist: SIGNOFF_NETLIST is not set and --netlist is not given")
-        facts = read_facts(options.facts or f"build/{options.cell}/facts.json",
+        facts = load(options.facts or f"build/{options.cell}/facts.json",
                            options.gds or f"build/gds/{options.cell}.gds")
         chosen = {option: listed(facts, option, getattr(options, option)) for option in LISTS}
         agree(facts, counted(read_netlist(options.netlist, options.cell)))

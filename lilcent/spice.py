@@ -1,5 +1,10 @@
+import re
 import subprocess
 from pathlib import Path
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                   r"unable to open|no such command|undefined parameter|too (few|many) parameters|could not find|"
+                   r"unknown (model|subckt)", re.IGNORECASE | re.MULTILINE)
 
 
 def run(deck, folder, error, timeout):
@@ -18,3 +23,20 @@ def run(deck, folder, error, timeout):
     if done.returncode != 0:
         raise error(f"ngspice exited with {done.returncode} on {deck}; see {deck.with_suffix('.log')}")
     return output
+
+
+def printed(output, pattern, names, label, error):
+    """The value printed once under each of names, by pattern's (name, value) groups; error otherwise."""
+    found = {}
+    for name, word in pattern.findall(output):
+        found.setdefault(name, []).append(word)
+    values = {}
+    for name in names:
+        words = found.get(name, [])
+        if len(words) != 1:
+            raise error(f"{label}: ngspice printed {name} {len(words)} times, not once")
+        try:
+            values[name] = float(words[0])
+        except ValueError:
+            raise error(f"{label}: ngspice printed {name} = {words[0]}") from None
+    return values

@@ -36,9 +36,6 @@ TIMEOUT = 300
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?", re.IGNORECASE)
 PRINTED = re.compile(r"^\s*(level|capacitance)\s*=\s*(\S+)\s*$", re.MULTILINE)
-NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                           r"unable to open|no such command|undefined parameter|too (few|many) parameters",
-                           re.IGNORECASE | re.MULTILINE)
 
 
 class WiringError(Exception):
@@ -94,6 +91,36 @@ def element_nodes(words):
     if letter in "rcld":
         return words[1:3]
     return []
+
+
+MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+
+def terminals(kind, gate, source, drain):
+    """A MOS device's type, gate and diffusions, the diffusions in either order."""
+    return kind, net_name(gate), tuple(sorted((net_name(source), net_name(drain))))
+
+
+def mos_instances(body):
+    """Each sg13_lv instance of a subcircuit body as (line index, terminals, multiplier)."""
+    found = []
+    for index, text in enumerate(body):
+        words = text.split()
+        if words[0][0].lower() != "x":
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        kind = MOS_MODELS.get(positional[-1].lower()) if positional else None
+        if kind is None:
+            continue
+        if len(positional) != 5:
+            raise WiringError(f"cannot read the device line '{text[:80]}'")
+        drain, gate, source = positional[:3]
+        parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        multiple = parameters.get("m", parameters.get("M", "1"))
+        if not multiple.isdigit() or int(multiple) < 1:
+            raise WiringError(f"cannot read the multiplier in '{text[:80]}'")
+        found.append((index, terminals(kind, gate, source, drain), int(multiple)))
+    return found
 
 
 def capacitor(words, text):
@@ -269,21 +296,10 @@ def node_deck(extracted, header, node, cell=CELL):
 
 
 def simulated(output, node):
-    problem = NGSPICE_ERROR.search(output)
+    problem = spice.ERROR.search(output)
     if problem:
         raise WiringError(f"ngspice failed on {node}: {problem[0].strip()}")
-    found = {}
-    for name, word in PRINTED.findall(output):
-        found.setdefault(name, []).append(word)
-    values = {}
-    for name in ("level", "capacitance"):
-        words = found.get(name, [])
-        if len(words) != 1:
-            raise WiringError(f"ngspice printed {name} {len(words)} times for {node}, not once")
-        try:
-            values[name] = float(words[0])
-        except ValueError:
-            raise WiringError(f"ngspice printed {name} = {words[0]} for {node}") from None
+    values = spice.printed(output, PRINTED, ("level", "capacitance"), node, WiringError)
     if abs(values["level"]) > PRECHARGE_TOLERANCE:
         raise WiringError(f"{node} sits {values['level']:+.3f} V from VDD, so the block is not in reset")
     if not values["capacitance"] > 0:

@@ -103,7 +103,8 @@ def _circuit(*extra):
 
 
 def _raw(*fingers):
-    return {"cell": "two", "bbox_nm": [0, 0, 2520, 1000], "fingers": list(fingers), "strips": [], "rings": []}
+    return {"cell": "two", "bbox_nm": [0, 0, 2520, 1000], "fingers": list(fingers), "strips": [[0, 0, 2520, 1000]],
+            "rings": []}
 
 
 def test_devices_named_by_nets():
