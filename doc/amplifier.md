@@ -14,6 +14,8 @@ sa_cache_bank is a StrongARM sense amplifier for a cache bank with a 64 fF bitli
 
 While EN is low, the switches are closed, the hold nodes follow the bitlines, and the latch nodes, X and Y are precharged to VDD, so Q and QB are low. When EN rises, the switches open first and the tail turns on after them. Q goes high if BL was above BLB when the switches opened, and QB goes high otherwise. The decision is held for as long as EN stays high, because the tail stays on.
 
+The decide bench's timing, a 2 ns period with EN high for 1 ns and low for 1 ns, is the shortest that is characterised. A much shorter low time fails at the slow corners, because the switches have not closed and the hold nodes have not followed the bitlines before EN rises again, so the previous decision is repeated.
+
 ## Devices
 
 Every device is an sg13_lv_nmos or sg13_lv_pmos. Widths are per finger, as in specs/cache_bank.sizes.yaml, which holds a first sizing. The latch, precharge, switch, hold and phase-generator sizes come from the planning's hand sizing.
@@ -47,7 +49,7 @@ The input pair is placed as BBAA over AABB, each row a half and its mirror image
 The sign-off benches, benches/offset.sp and benches/decide.sp, are described in doc/benches/benches.md. The following rules come from the second review of the plan, and the decide bench does not follow them yet (each stands on signoff/pending).
 
 - The decide bench measures resolution with a settled input and also with a falling bitline. The falling bitline is discharged by a cell current chosen so that it is 50 mV below the other bitline when EN crosses VDD/2, and the current keeps flowing afterwards. Because the hold nodes lag the bitlines through the switches, the amplifier sees less than 50 mV.
-- Kickback is measured from just before EN reaches 10 % of VDD until just before the next EN rise, with the bitlines floating, and not only until 200 ps after EN falls. The switches must close only after X and Y have recharged far enough to remove the input channels.
+- Kickback is measured from just before EN reaches 10 % of VDD until just before the next EN rise, with the bitlines floating, and not only until 200 ps after EN falls. The switches must close only after X and Y have recharged far enough to remove the input channels. The amplifier fails this rule after a read that takes one bitline to ground during a long EN high. When the switches close, the discharged side's hold node pulls the other bitline down by more than 25 mV, through the 3.2 fF between hbl and hblb, at the fast corners and at tt_hot.
 - The decide bench records the peak of the losing output over the whole evaluation, and the run fails when it exceeds 10 % of VDD. One case uses an input just beyond the offset limit.
 - A tail that stops after the decision is allowed only with a static pull-down that holds the low latch node until EN falls. The decision is checked at ff_hot with EN held high for at least 10 us.
 

@@ -68,7 +68,7 @@ The figures come from `signoff run signoff/sa_cache_bank.toml` on this layout (2
 | Resolution, tt | 925 and 937 ps | 741 and 744 ps | 667 and 666 ps |
 | Resolution, all corners | 705 to 1393 ps | 573 to 1015 ps | 516 to 879 ps |
 | Energy, all corners | | 191 to 209 fJ | 184 to 197 fJ |
-| Kickback, all corners | 38.3 to 39.8 mV | 7.1 to 7.8 mV | 7.1 to 7.8 mV |
+| Kickback, all corners, settled 50 mV input, to 200 ps after EN falls | 38.3 to 39.8 mV | 7.1 to 7.8 mV | 7.1 to 7.8 mV |
 | Kickback with a 250 ps EN edge, ff_hot | 38.8 to 39.0 mV | 7.83 mV | 7.84 mV |
 | Systematic offset, tt | −1.22 mV | 0.76 mV | 0.46 mV |
 | Offset history, tt | | −0.42 mV | −0.39 mV |
